@@ -1,0 +1,76 @@
+PDK_ROOT ?= /opt/pdk
+# CI runs with an empty HOME; xschem and pip need one.
+export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+PYTHON ?= python3
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQUENCER_PORTS := clk pd y clk_gated bias_en int_reset ready bitstream vdd vss
+
+CELLS := bias_ref si_integrator1 si_integrator2 current_dac comparator clock_phases
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all deps netlists subckts sequencer top test check clean
+
+all: netlists sequencer
+
+# SET-UP
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	@for tool in xschem yosys ngspice iverilog signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# MAIN JOB
+
+top: deps all
+	signoff sim signoff/si_dsm.toml top --corner tt
+
+# TESTS AND SIGN-OFF
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN, where every failure
+# stands in signoff/pending, and 1 on SIGNOFF FAIL.
+check: deps all test
+	signoff run signoff/si_dsm.toml
+	@echo "== signoff/pending"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# SCHEMATICS
+
+netlists: $(NETLISTS)
+
+# Each xschem run gets undo in memory and its own .xschem folder, because
+# parallel runs under an empty HOME otherwise exit 1 with no netlist.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@tail -n 1 $@ | grep -qx '.end' || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
+
+# SEQUENCER
+
+sequencer: $(BUILD)/rtl/wake_sequencer.spice
+
+$(BUILD)/rtl/typical.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/rtl/wake_sequencer.json: rtl/wake_sequencer.sv rtl/synth/wake_sequencer.ys $(BUILD)/rtl/typical.lib
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -s rtl/synth/wake_sequencer.ys
+
+$(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json si_dsm/gate_netlist.py signoff/si_dsm.toml
+	$(PYTHON) -m si_dsm.gate_netlist $< --top wake_sequencer --ports "$(SEQUENCER_PORTS)" \
+		--kit-spice $(HD)/spice/sky130_fd_sc_hd.spice --liberty $(BUILD)/rtl/typical.lib \
+		--listed-in signoff/si_dsm.toml --output $@ --cells $(BUILD)/rtl/cells.txt
+
+# Netlists with the top .subckt line restored, for block benches run outside signoff
+subckts: $(CELLS:%=$(BUILD)/subckt/%.spice)
+
+$(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from si_dsm import tracking
+
+PERIOD = 400e-9
+STEP = 10e-9
+VDD = 1.8
+
+
+def modulator_samples(inputs, clocks, dac_gain=1.0, offset=0.0, state_sign=1.0, ready_clock=20):
+    """Ideal second-order loop with the top bench's timing, as tracking reads it."""
+    total = sum(clocks)
+    x_per_clock = np.concatenate([np.full(n, x) for x, n in zip(inputs, clocks)])
+    v1 = v2 = 0.0
+    y = np.zeros(total)
+    v1_after = np.zeros(total)
+    for n in range(total):
+        y[n] = 1.0 if v2 >= 0 else -1.0
+        v1_old = v1
+        v1 = v1 + x_per_clock[n] / dac_gain + offset - y[n]
+        v2 = v2 + 0.5 * v1_old - y[n]
+        v1_after[n] = v1
+
+    time = np.arange(0, (total + 1) * PERIOD, STEP)
+    cycle = np.floor(time / PERIOD).astype(int)
+    phase = time / PERIOD - cycle
+    clk = np.where(phase < 0.5, VDD, 0.0)
+    ready_bits = cycle > ready_clock
+    previous = np.clip(cycle - 1, 0, total - 1)
+    bit = np.where(phase < 0.005, y[np.clip(cycle - 2, 0, total - 1)], y[previous])
+    bitstream = np.where(ready_bits & (bit > 0), VDD, 0.0)
+    held = np.where(phase < 0.6, v1_after[np.clip(cycle - 1, 0, total - 1)], v1_after[np.clip(cycle, 0, total - 1)])
+    state = state_sign * held * tracking.FULL_SCALE
+    ready = np.where(cycle >= ready_clock, VDD, 0.0)
+    mark = np.array([inputs[np.searchsorted(np.cumsum(clocks), c, side="right")] if c < total else inputs[-1]
+                     for c in cycle]) * tracking.FULL_SCALE * 1e6
+    return np.column_stack([time, clk, bitstream, ready, mark, state / 2 + 20e-6, -state / 2 + 20e-6])
+
+
+def write(path, data, header="time v(clk) v(bitstream) v(ready) v(mark) ip in"):
+    lines = [header] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ideal_loop_reads_its_input_exactly():
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    results = tracking.track(data)
+    assert [round(r["input_ua"], 3) for r in results] == [2.6, -2.6]
+    for result, expected in zip(results, [0.4, -0.4]):
+        assert result["estimate"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_state_correction_matters_and_its_sign_is_checked():
+    data = modulator_samples([0.37, -0.23], [240, 240])
+    right = tracking.track(data)
+    wrong = tracking.track(data, state_sign=-1.0)
+    assert any(abs(r["state_change"]) > 0.05 for r in right)
+    assert max(r["error_pct"] for r in right) < 1e-6
+    assert max(r["error_pct"] for r in wrong) > 0.05
+
+
+def test_dac_gain_error_reads_as_its_size():
+    data = modulator_samples([0.4, -0.4], [240, 240], dac_gain=1.05)
+    results = tracking.track(data)
+    expected = 0.4 * (1 - 1 / 1.05) * 100
+    for result in results:
+        assert result["error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_state_read_in_the_wrong_half_period_is_caught():
+    data = modulator_samples([0.37, -0.23], [240, 240])
+    data[:, 1] = VDD - data[:, 1]
+    results = tracking.track(data)
+    assert max(r["error_pct"] for r in results) > 0.05
+
+
+@pytest.mark.parametrize("inputs", [[0.4, -0.4], [-0.4, 0.4]])
+def test_worst_segment_is_reported_in_either_order(inputs, tmp_path, capsys):
+    data = modulator_samples(inputs, [240, 240], offset=0.01, dac_gain=1.02)
+    write(tmp_path / "samples.txt", data)
+    assert tracking.main([str(tmp_path / "samples.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    plus = float(printed["tracking_error_plus_pct"])
+    minus = float(printed["tracking_error_minus_pct"])
+    assert plus != pytest.approx(minus, abs=0.1)
+    assert float(printed["tracking_error_pct"]) == pytest.approx(max(plus, minus), abs=1e-4)
+
+
+def test_missing_file_fails(tmp_path):
+    assert tracking.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    write(tmp_path / "samples.txt", data)
+    text = (tmp_path / "samples.txt").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (tmp_path / "samples.txt").write_text("\n".join(text) + "\n")
+    assert tracking.main([str(tmp_path / "samples.txt")]) == 1
+
+
+def test_wrong_columns_fail(tmp_path):
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    write(tmp_path / "samples.txt", data[:, :6], header="time v(clk) v(bitstream) v(ready) v(mark) ip")
+    assert tracking.main([str(tmp_path / "samples.txt")]) == 1
+
+
+def test_no_ready_fails():
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    data[:, 3] = 0.0
+    with pytest.raises(tracking.TrackingError):
+        tracking.track(data)
+
+
+def test_short_run_fails():
+    data = modulator_samples([0.4, -0.4], [150, 150])
+    with pytest.raises(tracking.TrackingError):
+        tracking.track(data)
