@@ -49,7 +49,7 @@ xload_ready ready 0 0 vload vload ready_out sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 2n $&t_end
+tran 10n $&t_end
 
 * POWER-DOWN, WAKE-UP, SUPPLY
 let half = vdd/2

@@ -32,15 +32,14 @@ module wake_sequencer (
     assign bias_en = run;
 
     // CLOCK GATE
-    // The enable is latched while clk is low, so clk_gated never carries a
-    // shortened pulse.
-    logic gate_enable;
-
-    always_latch begin
-        if (!clk) gate_enable = run;
-    end
-
-    assign clk_gated = clk & gate_enable;
+    // The kit's integrated clock gate drives the count, the retiming flop and
+    // the phase generator. A latch and a minimum-size AND gate made a slow
+    // edge that let the count flops race each other.
+    sky130_fd_sc_hd__dlclkp_4 clock_gate (
+        .CLK (clk),
+        .GATE(run),
+        .GCLK(clk_gated)
+    );
 
     // WAKE-UP COUNT
     logic [5:0] count;
