@@ -57,7 +57,7 @@ $(BUILD)/rtl/typical.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(BUILD)/rtl/wake_sequencer.json: rtl/wake_sequencer.sv rtl/synth/wake_sequencer.ys $(BUILD)/rtl/typical.lib
+$(BUILD)/rtl/wake_sequencer.json: rtl/wake_sequencer.sv rtl/synth/kit_cells.sv rtl/synth/wake_sequencer.ys $(BUILD)/rtl/typical.lib
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -s rtl/synth/wake_sequencer.ys
 
 $(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json si_dsm/gate_netlist.py signoff/si_dsm.toml
