@@ -1,0 +1,98 @@
+Integrator: held output moves with the bias current after a supply step
+=======================================================================
+
+Symptom
+   The supply_step bench read 0.49 % at tt without mismatch, 0.46 % to 1.78 % at ss and
+   0.40 % to 0.74 % at ff over the 8 mismatch samples, against a limit of 0.5 %. The worst
+   shifts came right after a step with the state held at +-2.7 FS. At zero state the shift
+   was 0.23 % or less without mismatch.
+
+Cause
+   We compared the stepped and the quiet run device by device at the end of every p1. The
+   held gate difference of pair B moves by 0.12 mV at most, so the charge on the memory
+   capacitors is not the main cause. What moves is the current of every NMOS tail, and with it
+   the gain of the held pair and of the output copy, which goes with the square root of the
+   tail.
+
+   - The bias current from bias_ref follows the step. With a plain diode as its load, the
+     ib_int1 line jumps 5.3 mV at the edge, is still 2 mV high after 20 ns and settles 0.06 mV
+     high. Behind the integrator's mirror gates the same line peaks at 1.2 mV 20 ns to 50 ns
+     after the edge. T_2J then ran 1.7 % high at the peak, 0.3 % high at the end of the phase
+     and 0.23 % high in steady state, so a pair read after a step carried a different tail
+     from the one it was sampled with.
+   - The T_P reference branch MRP had its drain on vbp, which follows vdd, so T_P ran 0.6 % to
+     1.2 % high after a step. The CMFB sinks the extra current by moving X of the sampling
+     pair by up to 6 mV. The pair that holds next keeps that X, and T_2J, at 0.24 V of Vds,
+     turns it into up to 0.5 % more tail current.
+   - With ideal current sources for both integrators and both DACs, the same deck read
+     0.16 %. That is what the drain-node and output-copy conductances leave. About two thirds
+     of the figure came from the bias line.
+
+Fix
+   Every mirror of the bias line now takes its gate from ibf, a filtered copy of ib, so T_P,
+   the tails and the GGA sinks follow the bias current together and only slowly.
+
+   ========  ==========================================================================
+   Device    Role
+   ========  ==========================================================================
+   RF        res_xhigh_po_0p35, L 150, about 1.1 MOhm from ib to ibf
+   MFC       nfet_01v8 W/L 20/20 x2 on ibf, about 7 pF, so the filter is near 10 us
+   MFN       nfet_01v8_lvt across RF, on during rst, so the bias settles within the reset
+   MRC       LVT cascode of MRP with its gate on ib, keeps the vbp step off ibf
+   MGC       LVT cascode of MRG, same job for the vgg step
+   MPR       T_P replica W 7 to 6.05, so T_P keeps 67 uA with MRP at 0.15 V of Vds
+   ========  ==========================================================================
+
+   The bypass is an NMOS only. A PMOS half in its n-well couples the vdd step into ibf, which
+   then holds it for the whole filter time. Without MRC and MGC, the gate-drain charge of MRP
+   and MRG does the same.
+
+Results
+   ============================================  ==============  ==============
+   Run                                           Before          After
+   ============================================  ==============  ==============
+   supply_step, tt, no mismatch (plain ngspice)  0.49 %          0.31 %
+   supply_step, ss, 8 mismatch samples           0.46 to 1.78 %  0.46 to 1.64 %
+   supply_step, ff, 8 mismatch samples           0.40 to 0.74 %  0.33 to 0.51 %
+   integrator transfer error, tt                 0.32 %          0.38 %
+   integrator transfer error, ss                 0.67 %          0.71 %
+   integrator transfer error, ff                 0.26 %          0.30 %
+   loops, gga and cmfb phase margin, tt          not compared    64.8, 88.0 deg
+   ============================================  ==============  ==============
+
+   The row is still missed at ss and ff with mismatch. At tt the T_P step is now 0.13 uA instead of
+   0.8 uA. We have not traced the remaining ss spread yet. The devices on the drain nodes,
+   whose drains still follow vdd, are the next suspects.
+
+Attempts on the way
+   All runs use the plain-ngspice copy of the deck at tt without mismatch.
+
+   =====================================================================  ======
+   Change                                                                 Shift
+   =====================================================================  ======
+   Filter on every mirror gate, CMOS bypass, no cascodes                  0.75 %
+   Same filter, with MRP and MRG left on ib                               0.77 %
+   MRP cascoded from vcn and MCB fed from vgg, on the filtered line       0.61 %
+   Mirror unit W/L 3/2 widened to 6/2, no filter                          0.87 %
+   LVT cascodes on ib for MRP and MRG, CMOS bypass, 2 us filter           0.41 %
+   Same with the NMOS-only bypass and MFC (10 us)                         0.35 %
+   Same with MPR narrowed to restore T_P and X (adopted)                  0.31 %
+   =====================================================================  ======
+
+   - With every mirror filtered but no cascodes, the tails stayed 0.37 % high for the
+     filter time, from the gate-drain charge of MRP and MRG.
+   - With MRP and MRG on ib, T_P follows the bias transient but the tails do not, and the
+     CMFB moves X by 6.5 mV to absorb the difference.
+   - The MRP cascode from vcn with MCB still on vbp has a zero-current state and did not
+     start. Fed from vgg it started, but T_P dropped and X fell from 0.24 V to 0.17 V.
+
+Next step
+   The drain nodes should stop following vdd, so that the memory, CMFB and DAC conductances
+   see no step. That means making vgg from a reference to vss instead of the PMOS diode to
+   vdd. The supply transient of the bias_ref outputs also deserves a fix in bias_ref.
+
+Run
+   Plain ngspice copy of the supply_step deck at tt with the int1 node voltages and device
+   currents written out, run stepped and quiet, and compared at the end of every p1. Then
+   the supply_step bench at ss with its 8 mismatch samples, and the integrator and loops
+   benches.
