@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner, the sequencer's power-up states, and the CPU time of
+the longest run. Each finding below gives the failing case, how serious it was, what we changed
+and where it is covered now. A second reading of the plan later found three more cases (items 13
+to 15). "Not built yet" means that the part or the run that would show the case does not exist in
+this landing, and the case stands in the pending list of the sign-off configuration.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A strong-inversion beta multiplier moves the reference, and with it J and the DAC level,
+       by 0.52 to 1.74 times over the corners. A +40 % FS input then reads 17 to 37 % FS off at
+       ss, -40 C, and the -6 dBFS tone approaches the DAC level.
+     - serious
+     - Weak-inversion beta multiplier on res_generic_nd, estimated at 0.78 to 1.23 times. J and the
+       DAC level share the reference.
+     - top (dc_tracking at ss and ff), reference (current ratio at every corner)
+   * - 2
+     - The headroom floor left out the 50 mV margins and the memory body effect, and was taken at
+       the wrong corner. A long pfet_01v8 grounded-gate device cannot be biased below its drain
+       node at ss, -40 C, 1.62 V.
+     - serious
+     - LVT memory and PMOS devices. Floor of 1.38 V at typical, 1.23 V at ss, -40 C, 1.62 V and
+       1.54 V at ff, 85 C, 1.62 V.
+     - integrator (Vds minus Vdsat of every main device, every corner, at least 84 mV); one
+       run of the integrator bench at ff, 85 C, 1.62 V outside CI
+   * - 3
+     - Sampling switches at the memory-gate level are off at ss, -40 C, 1.62 V in every NMOS
+       flavour, and a subthreshold switch wide enough for its on-resistance kicks about 37 mV onto
+       the memory gate.
+     - serious
+     - pfet_01v8_lvt sampling switches, sized at that corner.
+     - integrator at ss
+   * - 4
+     - A single level shifter and CMFB pair senses only one X node, so the common-mode loop is
+       open on the other phase and the source's 1 MOhm shunt walks the amplifier outputs.
+     - serious
+     - A level shifter for each memory pair. See item 13 for the CMFB pair itself.
+     - integrator (unequal common-mode current on p1 and p2); loops (cmfb_phase_margin)
+   * - 5
+     - With pd low while vdd ramps, nothing initialises the sequencer, and one power-up state
+       raises ready with the bias off.
+     - serious
+     - pd must be high while vdd ramps, as the baseband's power-on reset holds it. The datasheet
+       states it and top ramps the supply under pd.
+     - top; logic_reset is not built yet
+   * - 6
+     - A comparator latching at the end of p1d sees its inputs already tied to the pseudo load,
+       so its gain falls about 2000 times and its latch offset becomes 0.5 to 0.8 FS at v2.
+     - moderate
+     - Ordered edge table. The comparator latches on the fall of p1 and its inputs are reset
+       only after p2d rises.
+     - top
+   * - 7
+     - The source's 2 pF sits on the virtual ground at the grounded-gate amplifier's second pole.
+       With a 10 uA amplifier branch, 0.1 % settling takes 212 to 270 ns against 190 ns.
+     - moderate
+     - Amplifier branch near 25 uA a leg, so gm_G/C_drain is at least 3 gm/C_mem.
+     - integrator with the 2 pF source; loops (gga_phase_margin)
+   * - 8
+     - The noise budget left no room for quantization and underrated the excess noise of T_P,
+       the held pair and 85 C, so the SNDR came to about 59 to 60 dB and the 62 dB stretch is out
+       of reach as planned.
+     - moderate
+     - Every source budgeted at 85 C (excess factor about 4.5), -65 dBFS thermal, C_mem about
+       4 pF.
+     - model_sndr at ff; not built yet
+   * - 9
+     - Read literally, the phase table gives an unstable loop, because pair B holds -v.
+     - moderate
+     - B holds -v, each output copy is leg-swapped against B, and the DACs steer +y into the p2
+       port.
+     - top (sign of dc_tracking at every corner); integrator (transfer sign)
+   * - 10
+     - The A pairs hold v + x and reach 3.3 FS, not 3 FS.
+     - minor
+     - Integrators sized for 3.3 FS, modulation index 0.54.
+     - integrator (states up to 3.3 FS)
+   * - 11
+     - The logic draws about 0.5 uA in power-down with the clock running, above its 0.4 uA share.
+     - minor
+     - 0.5 uA given to logic with 0.2 uA spare. Off-state NMOS in the phase drivers kept narrow.
+     - top (powerdown_current at ff)
+   * - 12
+     - The CPU time of top (about 830 transistors over 470 clocks) was estimated at 6 to 45 CPU
+       minutes, so the 15-minute cap could be neither shown to hold nor to fail.
+     - open
+     - Measured on the first whole circuit and reported in the README. It is about 30 CPU
+       minutes at tt, twice the cap, and the bench allows 60 minutes a run.
+     - top, CPU time at each corner; still open
+   * - 13
+     - Two CMFB pairs sink from the same drain nodes, so the held pair's CMFB keeps its current
+       and the common mode becomes a lossless integrator. A 0.1 uA common-mode difference between
+       p1 and p2 cuts one pair off after about 50 clocks.
+     - serious
+     - One CMFB pair for each integrator, with its gates switched to the sampling pair's level
+       shifter. Both level shifters stay.
+     - A 300-clock run of si_integrator1 at tt outside CI, with +1.54 uA a leg of common-mode
+       current on p1 and -3.25 uA on p2. D, L and X held to 0.2 mV from the first clock to the
+       last.
+   * - 14
+     - The SNDR row takes only a gain error from the integrators, so signal-dependent charge
+       injection and settling do not reach it. Distortion of -55 dBFS would leave the 56 dB row
+       passing while the circuit reaches about 49 dB.
+     - serious
+     - The model must take int1's error against state and input over +-3.3 FS, for both sampling
+       phases at each corner, in place of a single gain error.
+     - model_sndr; not built yet
+   * - 15
+     - A held pair's differential current depends on its tail current, so a supply step that
+       moves the reference by 1 % shifts a held 2.7 FS state by about 1.4 % FS. A bench at zero
+       state sees only mismatch and passes.
+     - serious
+     - supply_step holds int1 at zero and at +-2.7 FS, steps the supply both ways in each hold
+       phase with the transistor bias_ref in place, and reports the worst shift.
+     - supply_step at ss and ff, 8 samples. The held states do move the most, and the row is
+       still missed and pending.
+
+Checked and holding
+-------------------
+
+The wake-up worst case of 45 clocks (18.4 us against 20 us), the metastability of the pd
+synchroniser (408 ns to resolve), the supply current estimate of about 560 uA at typical, the
+level shifter's headroom (0.58 V spare at ss, -40 C) and the ideal loop's swing and 89 dB SQNR on
+a coherent tone were worked through and hold as planned.
