@@ -46,6 +46,10 @@ vload vload 0 {vdd}
 xload_bitstream bitstream 0 0 vload vload bitstream_out sky130_fd_sc_hd__buf_2
 xload_ready ready 0 0 vload vload ready_out sky130_fd_sc_hd__buf_2
 
+* The synthesised flip-flops miscount at ff under the default truncation tolerance, with
+* 2 ns and 10 ns maximum steps alike, and count correctly with trtol = 3 or a 0.2 ns step.
+.options trtol=3
+
 .control
 set num_threads=1
 save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
