@@ -1,0 +1,22 @@
+Top bench: sequencer miscounting at ff under a loose time step
+==============================================================
+
+Symptom
+   The top bench at ff never raised ready, so every figure of the run was void. The same
+   netlist at tt raised ready 17.76 us after pd fell. In a plain ngspice copy at ff,
+   int_reset fell one clock late, rose again after 12 clocks and fell once more.
+
+Cause
+   The synthesised sequencer alone at ff counted correctly. With clock_phases loading
+   clk_gated it skipped and repeated counts at maximum steps of 10 ns, 5 ns and 2 ns, and
+   counted correctly at 0.2 ns and at 10 ns with trtol set to 1 or 3. The count is therefore
+   lost in the integration of the flip-flops' internal nodes, not in the logic. The clock
+   edges on clk_gated were clean and 408 ns apart in every case.
+
+Fix
+   The top bench sets trtol = 3, which costs about half as much CPU time again on the
+   sequencer and phase generator alone and keeps the 10 ns maximum step.
+
+Run
+   Plain ngspice transients of the synthesised sequencer with clock_phases at ff, 1.98 V,
+   85 C, for 30 us at each step size and tolerance.
