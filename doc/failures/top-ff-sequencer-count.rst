@@ -8,8 +8,9 @@ Symptom
 
 Cause
    The synthesised sequencer alone at ff counted correctly. With clock_phases loading
-   clk_gated it skipped and repeated counts at maximum steps of 10 ns, 5 ns and 2 ns, and
-   counted correctly at 0.2 ns and at 10 ns with trtol set to 1 or 3. The count is therefore
+   clk_gated it skipped and repeated counts at maximum steps of 10 ns, 5 ns and 2 ns. It
+   counted correctly at 10 ns with trtol set to 1 or 3 for the whole 30 us, and at a 0.2 ns
+   step over the first 14 clocks, which is as far as that run went. The count is therefore
    lost in the integration of the flip-flops' internal nodes, not in the logic. The clock
    edges on clk_gated were clean and 408 ns apart in every case.
 
