@@ -77,4 +77,60 @@ Characteristics
 The figures are from the signoff runs named in the README, on the schematics with estimated
 wire loads. No layout has been drawn or extracted yet.
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Specification
+     - tt
+     - ss
+     - ff
+   * - DC tracking error at +-40 % FS (%FS)
+     - at most 2 at tt, 15 elsewhere
+     - 3.07
+     - 7.18
+     - 5.42
+   * - Power-down release to ready (us)
+     - at most 20
+     - 17.8
+     - 17.8
+     - 17.8
+   * - Power-down current, clock running (uA)
+     - at most 1 at ff
+     - -
+     - -
+     - 0.498
+   * - Supply current while converting (mA)
+     - at most 0.8 at tt
+     - 0.476
+     - -
+     - -
+   * - Integrator transfer error (%)
+     - at most 1
+     - 0.377
+     - 0.713
+     - 0.299
+   * - Output shift after a 100 mV supply step (%FS)
+     - at most 0.5 at ss and ff, 8 samples
+     - -
+     - 0.465 to 1.64
+     - 0.327 to 0.51
+   * - Grounded-gate loop phase margin (deg)
+     - at least 45
+     - 64.8
+     - 66.9
+     - 62.1
+   * - Common-mode loop phase margin (deg)
+     - at least 45, stretch 60
+     - 88
+     - 92.1
+     - 85.2
+   * - Reference start-up (us)
+     - at most 4
+     - 0.404
+     - 0.507
+     - 0.352
+
+Not measured yet: SNDR (the real-number model is not built), noise, and every figure on an
+extracted layout. The supply-step figure misses its limit at ss and ff, and the tracking error
+at tt misses its 2 %FS limit in this run.

@@ -98,8 +98,8 @@ Findings
      - The CPU time of top (about 830 transistors over 470 clocks) was estimated at 6 to 45 CPU
        minutes, so the 15-minute cap could be neither shown to hold nor to fail.
      - open
-     - Measured on the first whole circuit and reported in the README. It is about 30 CPU
-       minutes at tt, twice the cap, and the bench allows 60 minutes a run.
+     - Measured on the first whole circuit and reported in the README. It is about 33 CPU
+       minutes at each corner, over twice the cap, and the bench allows 90 minutes a run.
      - top, CPU time at each corner; still open
    * - 13
      - Two CMFB pairs sink from the same drain nodes, so the held pair's CMFB keeps its current

@@ -44,7 +44,37 @@ Block diagram
 Results
 -------
 
-RESULTS_TABLE
+All figures below come from the schematics with junction areas and estimated wire loads. No
+block is drawn yet. Each is from `signoff run signoff/si_dsm.toml` of this landing as CI runs it,
+where a row lists samples the range over its 8 mismatch samples. "Pending" rows stand in
+signoff/pending with their reason.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| dc_tracking_typical | at most 2 %FS | 3.07 |  |  | pending, missed |
+| dc_tracking | at most 15 %FS | 3.07 | 7.18 | 5.42 | met |
+| wakeup | at most 20 us | 17.8 | 17.8 | 17.8 | met |
+| powerdown_current | at most 1 uA |  |  | 0.498 | met |
+| supply_current | at most 0.8 mA | 0.476 |  |  | met |
+| integrator_error | at most 1 % | 0.377 | 0.713 | 0.299 | met |
+| supply_step | at most 0.5 %FS |  | 0.465 to 1.64 | 0.327 to 0.51 | pending, missed |
+| gga_phase_margin | at least 45 deg | 64.8 | 66.9 | 62.1 | met |
+| cmfb_phase_margin | at least 45 deg | 88 | 92.1 | 85.2 | met |
+| reference_startup | at most 4 us | 0.404 | 0.507 | 0.352 | met |
+
+The typical tracking row is missed in this run and stands in signoff/pending. With the top
+bench at ngspice's default truncation tolerance the same cells gave 0.09 %FS at tt, but the
+sequencer's flip-flops then miscount at ff, and the cause of the difference is not found yet.
+
+The SNDR, model agreement and sequencer rows have no bench yet (the real-number model, the
+sequencer's self-checking bench, reset test and OpenROAD flow are not built), so they stand in
+signoff/pending. The first integrator is not drawn, so the integrator and supply-step rows, which
+the specification holds on an extracted layout, are judged on the schematic for now.
+
+![Top run at tt: first integrator state and bitstream mean](doc/plots/top_tracking_tt.png)
+
+The plot is made by `python3 -m si_dsm.plots SAMPLES doc/plots/top_tracking_tt.png` from the
+samples that the top bench writes at tt (top_tran.txt in its run folder).
 
 Set-up
 ------
@@ -66,7 +96,22 @@ matplotlib, pytest) and prints signoff/pending after the verdict.
 CPU time
 --------
 
-CPU_TIME
+The top bench simulates about 470 clocks of the whole circuit, with about 780 transistors, of
+which some 450 sit in the sequencer's standard cells. In the CI run of this landing it took
+about 33 CPU minutes at tt, 34 at ss and 33 at ff, against the plan's 15. The whole CI
+run took 34 minutes of wall time and 139 CPU minutes on 8 cores, over the 30 minutes
+that CI aims at, because the three top runs alone take that long.
+
+Plain ngspice runs of 30 us put about 30 % of the top run's time in clock_phases and about 15 %
+in the sequencer, the rest in the analog blocks. Every clock has some twenty sharp edges (phases,
+comparator latch, flip-flops), each of which pulls the time step down to tens of picoseconds,
+and each step evaluates every device. These would bring it down:
+
+- a phase generator with fewer RC delay stages, or delays that do not need fine steps;
+- the default truncation tolerance, once the sequencer's miscount at ff under it is understood
+  (trtol = 3 adds about half again to the time of the sequencer and phase generator);
+- the two DC inputs as two runs, each from its own wake-up, which halves the wall time of CI
+  but not its CPU time.
 
 Layout of the repository
 ------------------------
