@@ -47,7 +47,7 @@ xload_bitstream bitstream 0 0 vload vload bitstream_out sky130_fd_sc_hd__buf_2
 xload_ready ready 0 0 vload vload ready_out sky130_fd_sc_hd__buf_2
 
 * The synthesised flip-flops miscount at ff under the default truncation tolerance, with
-* 2 ns and 10 ns maximum steps alike, and count correctly with trtol = 3 or a 0.2 ns step.
+* 2 ns and 10 ns maximum steps alike, and count correctly with trtol = 3.
 .options trtol=3
 
 .control

@@ -33,8 +33,7 @@ module wake_sequencer (
 
     // CLOCK GATE
     // The kit's integrated clock gate drives the count, the retiming flop and
-    // the phase generator. A latch and a minimum-size AND gate made a slow
-    // edge that let the count flops race each other.
+    // the phase generator, in place of a latch and a minimum-size AND gate.
     sky130_fd_sc_hd__dlclkp_4 clock_gate (
         .CLK (clk),
         .GATE(run),

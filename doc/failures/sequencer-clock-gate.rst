@@ -8,9 +8,11 @@ Symptom
 
 Cause
    The clock gate was written as a latch and an AND, and synthesis mapped the AND to
-   sky130_fd_sc_hd__and2_0. Its slow edge on the count, reset and retiming flops and on the
-   phase generator reached the flops at different times, so some of them sampled the next
-   count's bits.
+   sky130_fd_sc_hd__and2_0, which drove the count, reset and retiming flops and the phase
+   generator with a slow edge. We took that for a race between the count flops. A later run
+   (the note on the sequencer miscount at ff) showed that these flops also miscount under
+   ngspice's default truncation tolerance with a strong clock gate, so part or all of this
+   failure may have been the simulation. The old gate was not run again with trtol = 3.
 
 Fix
    The RTL instantiates the kit's integrated clock gate sky130_fd_sc_hd__dlclkp_4, read as a
