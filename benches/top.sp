@@ -46,14 +46,30 @@ vload vload 0 {vdd}
 xload_bitstream bitstream 0 0 vload vload bitstream_out sky130_fd_sc_hd__buf_2
 xload_ready ready 0 0 vload vload ready_out sky130_fd_sc_hd__buf_2
 
-* The synthesised flip-flops miscount at ff under the default truncation tolerance, with
-* 2 ns and 10 ns maximum steps alike, and count correctly with trtol = 3.
-.options trtol=3
+* STEP GUIDES
+* Breakpoints every 0.1 ns from 0.2 to 2.5 ns after each rising clock edge hold the time step
+* short while the kit flip-flops switch. With longer steps there the flops settle into the wrong
+* state: the retiming flop dropped a bit at tt and the count flops miscounted at ff.
+vguide1 guide1 0 pulse(0 1 {t_clock + 0.2n} 0.1n 0.1n 0.1n {period})
+vguide2 guide2 0 pulse(0 1 {t_clock + 0.6n} 0.1n 0.1n 0.1n {period})
+vguide3 guide3 0 pulse(0 1 {t_clock + 1.0n} 0.1n 0.1n 0.1n {period})
+vguide4 guide4 0 pulse(0 1 {t_clock + 1.4n} 0.1n 0.1n 0.1n {period})
+vguide5 guide5 0 pulse(0 1 {t_clock + 1.8n} 0.1n 0.1n 0.1n {period})
+vguide6 guide6 0 pulse(0 1 {t_clock + 2.2n} 0.1n 0.1n 0.1n {period})
+rguide1 guide1 0 1k
+rguide2 guide2 0 1k
+rguide3 guide3 0 1k
+rguide4 guide4 0 1k
+rguide5 guide5 0 1k
+rguide6 guide6 0 1k
+
+.options klu reltol=2e-3
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) v(xdut.y) v(xdut.yb) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n $&t_end
+rusage time
 
 * POWER-DOWN, WAKE-UP, SUPPLY
 let half = vdd/2
@@ -72,10 +88,10 @@ echo "pd_current_ua = $&pd_current_ua"
 echo "supply_current_ma = $&supply_current_ma"
 
 * SAMPLES FOR THE TRACKING SCRIPT
-linearize v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
+linearize v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
-wrdata top_tran.txt v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata top_tran.txt v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 
 .end

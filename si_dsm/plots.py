@@ -14,7 +14,7 @@ from si_dsm.tracking import FULL_SCALE, TrackingError, read_samples, rising_edge
 
 def tracking_plot(samples, output, state_sign=-1.0):
     data = read_samples(samples)
-    time, clk, bitstream, ready, mark, state_p, state_n = data.T
+    time, clk, bitstream, ready, mark, state_p, state_n = data[:, :7].T
     threshold = np.max(clk) / 2
     edges = rising_edges(time, clk, threshold)
     period = float(np.median(np.diff(edges)))

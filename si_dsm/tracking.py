@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE = 6.5e-6
-COLUMNS = 7
+COLUMNS = 11
 
 
 class TrackingError(Exception):
@@ -58,8 +58,24 @@ def segments(time, mark):
     return result
 
 
+def steered_decisions(time, y, y_bar, dac_p, dac_n, steer_times, threshold):
+    """The decision that the first DAC steered at each time, +1 or -1, and the count of
+    instants at which y and y_bar were equal."""
+    current_p = np.abs(np.interp(steer_times, time, dac_p))
+    current_n = np.abs(np.interp(steer_times, time, dac_n))
+    larger = np.maximum(current_p, current_n)
+    if np.any(larger <= 0) or np.any(np.minimum(current_p, current_n) > 0.5 * larger):
+        raise TrackingError("the DAC current is not steered clearly to one side at every clock")
+    # The DAC steers its current into the n output while y is high.
+    steered = np.where(current_n > current_p, 1.0, -1.0)
+    y_high = np.interp(steer_times, time, y) > threshold
+    y_bar_high = np.interp(steer_times, time, y_bar) > threshold
+    undecided = int(np.sum(y_high == y_bar_high))
+    return steered, undecided
+
+
 def track(data, window=200, settle=8, state_sign=1.0, full_scale=FULL_SCALE):
-    time, clk, bitstream, ready, mark, state_p, state_n = data.T
+    time, clk, bitstream, ready, mark, state_p, state_n, y, y_bar, dac_p, dac_n = data.T
     high = np.max(clk)
     if high <= 0:
         raise TrackingError("the clock never rises")
@@ -85,6 +101,8 @@ def track(data, window=200, settle=8, state_sign=1.0, full_scale=FULL_SCALE):
             continue
         bit_times = edges[k + 2:k + window + 2] + period / 2
         bits = np.where(np.interp(bit_times, time, bitstream) > threshold, 1.0, -1.0)
+        steer_times = edges[k + 2:k + window + 2] - period / 4
+        steered, undecided = steered_decisions(time, y, y_bar, dac_p, dac_n, steer_times, threshold)
         state_start = np.interp(edges[k + 1] + period / 4, time, state)
         state_end = np.interp(edges[k + window + 1] + period / 4, time, state)
         estimate = (bits.sum() + state_end - state_start) / window
@@ -95,6 +113,8 @@ def track(data, window=200, settle=8, state_sign=1.0, full_scale=FULL_SCALE):
             "state_change": state_end - state_start,
             "estimate": estimate,
             "error_pct": abs(estimate - expected) * 100,
+            "disagreeing": int(np.sum(bits != steered)),
+            "undecided": undecided,
         })
     if len(results) < 2:
         raise TrackingError(f"{len(results)} input segments of {window} clocks after ready, expected two")
@@ -115,7 +135,10 @@ def main(argv=None):
         return 1
     for number, result in enumerate(results, 1):
         print(f"segment {number}: input {result['input_ua']:+.3f} uA, bit mean {result['mean']:+.4f}, "
-              f"state change {result['state_change']:+.4f} FS, estimate {result['estimate']:+.4f} FS")
+              f"state change {result['state_change']:+.4f} FS, estimate {result['estimate']:+.4f} FS, "
+              f"{result['disagreeing']} bits unlike the steered decision")
+    print(f"disagreeing_clocks = {sum(r['disagreeing'] for r in results)}")
+    print(f"undecided_clocks = {sum(r['undecided'] for r in results)}")
     for sign, name in ((1, "plus"), (-1, "minus")):
         chosen = [r["error_pct"] for r in results if np.sign(r["input_ua"]) == sign]
         if chosen:

@@ -33,12 +33,17 @@ def modulator_samples(inputs, clocks, dac_gain=1.0, offset=0.0, state_sign=1.0, 
     held = np.where(phase < 0.6, v1_after[np.clip(cycle - 1, 0, total - 1)], v1_after[np.clip(cycle, 0, total - 1)])
     state = state_sign * held * tracking.FULL_SCALE
     ready = np.where(cycle >= ready_clock, VDD, 0.0)
+    decided = np.where(phase >= 0.5, y[np.clip(cycle, 0, total - 1)], y[np.clip(cycle - 1, 0, total - 1)])
+    y_node = np.where(decided > 0, VDD, 0.0)
+    dac_p = np.where(decided > 0, -1e-9, -6.5e-6)
+    dac_n = np.where(decided > 0, -6.5e-6, -1e-9)
     mark = np.array([inputs[np.searchsorted(np.cumsum(clocks), c, side="right")] if c < total else inputs[-1]
                      for c in cycle]) * tracking.FULL_SCALE * 1e6
-    return np.column_stack([time, clk, bitstream, ready, mark, state / 2 + 20e-6, -state / 2 + 20e-6])
+    return np.column_stack([time, clk, bitstream, ready, mark, state / 2 + 20e-6, -state / 2 + 20e-6,
+                            y_node, VDD - y_node, dac_p, dac_n])
 
 
-def write(path, data, header="time v(clk) v(bitstream) v(ready) v(mark) ip in"):
+def write(path, data, header="time v(clk) v(bitstream) v(ready) v(mark) ip in y yb dp dn"):
     lines = [header] + [" ".join(f"{value:.9e}" for value in row) for row in data]
     path.write_text("\n".join(lines) + "\n")
 
@@ -102,7 +107,7 @@ def test_garbled_line_fails(tmp_path):
 
 def test_wrong_columns_fail(tmp_path):
     data = modulator_samples([0.4, -0.4], [240, 240])
-    write(tmp_path / "samples.txt", data[:, :6], header="time v(clk) v(bitstream) v(ready) v(mark) ip")
+    write(tmp_path / "samples.txt", data[:, :10], header="time v(clk) v(bitstream) v(ready) v(mark) ip in y yb dp")
     assert tracking.main([str(tmp_path / "samples.txt")]) == 1
 
 
@@ -115,5 +120,53 @@ def test_no_ready_fails():
 
 def test_short_run_fails():
     data = modulator_samples([0.4, -0.4], [150, 150])
+    with pytest.raises(tracking.TrackingError):
+        tracking.track(data)
+
+
+def flip_bit(data, clock):
+    """Invert the recorded bit of one clock, leaving the steered decision alone."""
+    cycle = np.floor(data[:, 0] / PERIOD).astype(int)
+    inside = cycle == clock
+    data[inside, 2] = VDD - data[inside, 2]
+    return data
+
+
+def test_ideal_loop_has_no_disagreeing_clock():
+    results = tracking.track(modulator_samples([0.4, -0.4], [240, 240]))
+    assert [r["disagreeing"] for r in results] == [0, 0]
+    assert [r["undecided"] for r in results] == [0, 0]
+
+
+@pytest.mark.parametrize("clocks, expected", [((100,), [1, 0]), ((300, 330, 331), [0, 3])])
+def test_recorded_bits_unlike_the_steered_decision_are_counted(clocks, expected):
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    for clock in clocks:
+        flip_bit(data, clock)
+    results = tracking.track(data)
+    assert [r["disagreeing"] for r in results] == expected
+
+
+def test_a_lost_bit_reads_as_one_percent(tmp_path, capsys):
+    data = flip_bit(modulator_samples([0.4, -0.4], [240, 240]), 100)
+    write(tmp_path / "samples.txt", data)
+    assert tracking.main([str(tmp_path / "samples.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(printed["disagreeing_clocks"]) == 1
+    assert float(printed["tracking_error_plus_pct"]) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_equal_y_and_y_bar_are_counted():
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    cycle = np.floor(data[:, 0] / PERIOD).astype(int)
+    data[cycle == 150, 8] = data[cycle == 150, 7]
+    results = tracking.track(data)
+    assert [r["undecided"] for r in results] == [1, 0]
+
+
+def test_dac_current_on_both_sides_fails():
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    cycle = np.floor(data[:, 0] / PERIOD).astype(int)
+    data[cycle == 400, 9] = data[cycle == 400, 10] = -3.25e-6
     with pytest.raises(tracking.TrackingError):
         tracking.track(data)

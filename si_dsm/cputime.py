@@ -1,0 +1,69 @@
+"""CPU time of each bench, from the ngspice logs of a signoff run."""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+
+
+class LogError(Exception):
+    pass
+
+
+def analysis_seconds(log):
+    """The last analysis time that ngspice printed in one run's log, or None."""
+    seconds = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time"):
+            match = ANALYSIS.match(line)
+            if not match:
+                raise LogError(f"{log}: cannot read '{line.strip()}'")
+            seconds = float(match.group(1))
+    return seconds
+
+
+def collect(spec_folder):
+    spec_folder = Path(spec_folder)
+    logs = sorted(spec_folder.glob("*/**/run.log"))
+    if not logs:
+        raise LogError(f"no run.log under {spec_folder}")
+    benches = defaultdict(lambda: {"runs": 0, "seconds": 0.0, "longest": 0.0, "untimed": 0})
+    for log in logs:
+        bench = log.relative_to(spec_folder).parts[0]
+        entry = benches[bench]
+        entry["runs"] += 1
+        seconds = analysis_seconds(log)
+        if seconds is None:
+            entry["untimed"] += 1
+            continue
+        entry["seconds"] += seconds
+        entry["longest"] = max(entry["longest"], seconds)
+    return dict(benches)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec_folder", help="build/signoff/NAME/spec of a signoff run")
+    args = parser.parse_args(argv)
+    try:
+        benches = collect(args.spec_folder)
+    except LogError as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+    print("| Bench | Runs | CPU minutes | Longest run, minutes | Runs with no time |")
+    print("|---|---|---|---|---|")
+    total = 0.0
+    for bench, entry in sorted(benches.items()):
+        total += entry["seconds"]
+        print(f"| {bench} | {entry['runs']} | {entry['seconds'] / 60:.1f} | {entry['longest'] / 60:.1f} | "
+              f"{entry['untimed']} |")
+    print(f"| all benches | {sum(e['runs'] for e in benches.values())} | {total / 60:.1f} | | "
+          f"{sum(e['untimed'] for e in benches.values())} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
