@@ -74,3 +74,21 @@ $(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT
+# The drawn first integrator, and the schematic netlist it is matched against: the
+# zero-volt loop probes become shorts and the estimated wire loads go.
+.PHONY: layout
+
+layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice
+
+$(BUILD)/layout/si_integrator1.gds: layout/si_integrator1.tcl
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/magic.log 2>&1
+	@grep -q 'layout:' $(@D)/magic.log || { cat $(@D)/magic.log; exit 1; }
+
+$(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
+	@mkdir -p $(@D)
+	sed -e '/^[Vv]probe_/d' -e '/^[Cc]w[0-9]/d' \
+		-e 's/\bgga_switch_p\b/gga_out_p/g' -e 's/\bgga_switch_n\b/gga_out_n/g' \
+		-e 's/\bcmfb_gate\b/cmfb_sense/g' $< > $@
