@@ -80,7 +80,7 @@ clean:
 # zero-volt loop probes become shorts and the estimated wire loads go.
 .PHONY: layout
 
-layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice
+layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice $(BUILD)/layout/integrator.sp
 
 $(BUILD)/layout/si_integrator1.gds: layout/si_integrator1.tcl
 	@mkdir -p $(@D)
@@ -92,3 +92,9 @@ $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 	sed -e '/^[Vv]probe_/d' -e '/^[Cc]w[0-9]/d' \
 		-e 's/\bgga_switch_p\b/gga_out_p/g' -e 's/\bgga_switch_n\b/gga_out_n/g' \
 		-e 's/\bcmfb_gate\b/cmfb_sense/g' $< > $@
+
+# The integrator bench without its headroom probes, which name schematic devices that
+# the extracted netlist numbers afresh.
+$(BUILD)/layout/integrator.sp: benches/integrator.sp
+	@mkdir -p $(@D)
+	sed -e '/^+ @m\.xint1\./d' -e '/^\* HEADROOM/,/^\.endc/{/^\.endc/!d;}' $< > $@
