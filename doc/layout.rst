@@ -1,0 +1,151 @@
+First integrator layout
+=======================
+
+The first integrator, si_integrator1, is drawn by a Magic Tcl script, layout/si_integrator1.tcl,
+which ``make layout`` runs into build/layout. The script uses the kit's Magic technology and
+paints the kit's device layers itself, with no generator library and no router. The same target
+writes the netlist that the layout is matched against (the schematic with its three zero-volt
+loop probes taken as shorts and its estimated wire loads dropped) and a copy of the integrator
+bench for the extracted block.
+
+.. image:: plots/si_integrator1_layout.png
+   :width: 60%
+
+The plot is made by ``$PYTHON_EXE layout/plot_layout.py build/layout/si_integrator1.gds
+doc/plots/si_integrator1_layout.png``.
+
+Drawing
+-------
+
+Two tables at the top of the script hold the design. The device table gives each device its
+type, finger width, length, number of fingers and its drain, gate and source nets. The row table
+gives each row's well and the order of its fingers from the left. Every finger is one unit on
+its own diffusion, with a gate contact above it and a metal2 stub rising from each terminal.
+Adding a device is one line in the device table and its name in a row. The script stops if a
+device has more or fewer fingers placed than its table entry asks for.
+
+Each row sits in a tap ring: a substrate ring on vss around the NMOS rows, and an n-well with an
+n-tap ring on vdd around the PMOS rows. Above each row runs a channel with one metal3 track for
+each net of that row, and every stub lands on its own net's track with a via2. A net that
+reaches more than one channel, and vss, join their tracks on a metal4 spine at the left of the
+rows. The capacitors' top plates drop on metal4 straps to their tracks in the top channel, and
+their bottom plates are one metal3 sheet tied to the vss spine.
+
+Floorplan
+---------
+
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Well
+     - Contents
+   * - 0
+     - substrate
+     - bias filter resistor RF, drawn straight
+   * - 1
+     - substrate
+     - tails T_2J of pairs A and B and the copy tail, with the level-shifter sinks
+   * - 2
+     - substrate
+     - memory pairs A and B and the output copy, with the level shifters
+   * - 3
+     - substrate
+     - grounded-gate sinks and cascodes, the CMFB sinks
+   * - 4
+     - substrate
+     - bias branch, filter capacitor MFC, reset and CMFB switches
+   * - 5
+     - n-well
+     - drain-node sources T_P of both legs
+   * - 6
+     - n-well
+     - grounded-gate transistors T_G, output sources, pseudo load
+   * - 7
+     - n-well
+     - input and pseudo-load switches, sampling switches and their dummies
+   * - 8
+     - n-well
+     - bias replicas, level-shifter sources, PMOS halves of the switches
+   * - top
+     - metal3 and MIM
+     - the four memory capacitors
+
+Matching
+--------
+
+- The memory transistors of pairs A and B and the output copy share one row, in two groups of
+  ten fingers, A B C B A on the P leg then A B C B A on the N leg, so each device's centroid
+  lies at the middle of its group. A dummy closes each end of the row.
+- The tails follow the same pattern, A B C B A six times, which is symmetric about the row's
+  centre, so the two 12-finger tails and the 6-finger copy tail share one centroid, with a dummy
+  at each end.
+- The four memory capacitors lie in one row in the order CAP, CBP, CBN, CAN, so pair A and pair
+  B each have their centroid at the centre of the row.
+- The two amplifier halves are mirrored: in the T_P, T_G, sink and switch rows the N leg is the
+  P leg reflected about the row's middle, with source and drain exchanged.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic's full rules)
+     - no errors
+   * - LVS (Magic and netgen)
+     - match
+   * - Area
+     - 52,695 um2 (233 um by 226 um)
+   * - Wiring capacitance, C only
+     - 2,979 fF in all, of which 262 to 288 fF on each memory gate and 169 to 174 fF on each
+       drain node
+   * - Planted fault (via to the bottom-plate sheet left out)
+     - caught by LVS
+
+The integrator bench on the extracted block, driven and loaded by the schematics of
+clock_phases, bias_ref, current_dac and si_integrator2, gives these figures, each from
+``signoff sim signoff/si_integrator1.toml integrator --corner CORNER`` with no mismatch samples.
+The schematic figures are those of the modulator's last sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transfer error, extracted
+     - Schematic
+     - Limit
+   * - tt
+     - 0.838 %
+     - 0.377 %
+     - at most 1 %
+   * - ss
+     - 0.880 %
+     - 0.713 %
+     - at most 1 %
+   * - ff
+     - 0.691 %
+     - 0.299 %
+     - at most 1 %
+
+The row is met at all three corners, but the drawn block has used much of the margin at tt and
+ff. The error grows with the state at tt, as in the schematic. We have not yet found which
+parasitic costs the most. The likely ones are the 170 fF of wiring on each drain node and the
+wider source and drain regions of the short units, which add junction area to the drain nodes
+and switch nodes. The mismatch samples of the row have not been run on the layout.
+
+Open items
+----------
+
+- The spines take about 45 um at the left of the rows, and the capacitor row sets the width,
+  so a third of the area is empty. Spines only for nets that span rows far apart, and the PMOS
+  rows beside the capacitors, would shrink it.
+- The schematic is changing (loop probes removed, CMFB gate hold, resized CMFB pair, sampling
+  dummies re-phased, a new bias filter resistor). The layout follows by edits to the two tables
+  and the resistor line.
+- The bench for the drawn block is the integrator bench less its headroom probes, because those
+  name schematic devices that the extracted netlist numbers afresh.
