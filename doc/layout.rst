@@ -102,7 +102,7 @@ Results
    * - Area
      - 52,695 um2 (233 um by 226 um)
    * - Wiring capacitance, C only
-     - 2,979 fF in all; the extracted capacitors touch each memory gate with 262 to 288 fF and each
+     - 2,979 fF in all. The extracted capacitors touch each memory gate with 262 to 288 fF and each
        drain node with 169 to 174 fF
    * - Planted fault (via to the bottom-plate sheet left out)
      - caught by LVS
