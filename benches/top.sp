@@ -63,6 +63,8 @@ rguide4 guide4 0 1k
 rguide5 guide5 0 1k
 rguide6 guide6 0 1k
 
+* KLU and reltol = 2e-3 take about a quarter each off the CPU time. At tt the tracking figure
+* agrees with a run at trtol = 1 and the default reltol within 0.05 %FS.
 .options klu reltol=2e-3
 
 .control

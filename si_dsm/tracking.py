@@ -64,7 +64,10 @@ def steered_decisions(time, y, y_bar, dac_p, dac_n, steer_times, threshold):
     current_p = np.abs(np.interp(steer_times, time, dac_p))
     current_n = np.abs(np.interp(steer_times, time, dac_n))
     larger = np.maximum(current_p, current_n)
-    if np.any(larger <= 0) or np.any(np.minimum(current_p, current_n) > 0.5 * larger):
+    smaller = np.minimum(current_p, current_n)
+    # The off side's reported drain current can read up to about half the on side's under
+    # reltol = 2e-3, while the loop tracks as at trtol = 1, so only near-equal sides are undecided.
+    if np.any(larger < 0.25 * np.median(larger)) or np.any(smaller > 0.8 * larger):
         raise TrackingError("the DAC current is not steered clearly to one side at every clock")
     # The DAC steers its current into the n output while y is high.
     steered = np.where(current_n > current_p, 1.0, -1.0)

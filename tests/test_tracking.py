@@ -170,3 +170,19 @@ def test_dac_current_on_both_sides_fails():
     data[cycle == 400, 9] = data[cycle == 400, 10] = -3.25e-6
     with pytest.raises(tracking.TrackingError):
         tracking.track(data)
+
+
+def test_dac_current_missing_at_one_clock_fails():
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    cycle = np.floor(data[:, 0] / PERIOD).astype(int)
+    data[cycle == 300, 9] = data[cycle == 300, 10] = -1e-9
+    with pytest.raises(tracking.TrackingError):
+        tracking.track(data)
+
+
+def test_partial_current_on_the_off_side_still_decides():
+    data = modulator_samples([0.4, -0.4], [240, 240])
+    off_p = np.abs(data[:, 9]) < 1e-6
+    data[off_p, 9] = -3.2e-6
+    results = tracking.track(data)
+    assert [r["disagreeing"] for r in results] == [0, 0]

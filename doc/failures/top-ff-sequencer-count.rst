@@ -15,8 +15,9 @@ Cause
    edges on clk_gated were clean and 408 ns apart in every case.
 
 Fix
-   The top bench sets trtol = 3, which costs about half as much CPU time again on the
-   sequencer and phase generator alone and keeps the 10 ns maximum step.
+   The top bench first set trtol = 3, which still let the retiming flop drop bits at tt. The
+   cause and the present fix, breakpoints that hold the step short after each rising clock edge,
+   are in the note on flip-flops storing the wrong state under long time steps.
 
 Run
    Plain ngspice transients of the synthesised sequencer with clock_phases at ff, 1.98 V,
