@@ -7,18 +7,20 @@ PYTHON ?= python3
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQUENCER_PORTS := clk pd y clk_gated bias_en int_reset ready bitstream vdd vss
 
+CONFIGS := signoff/si_integrator1.toml signoff/si_dsm.toml
+
 CELLS := bias_ref si_integrator1 si_integrator2 current_dac comparator clock_phases
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all deps netlists subckts sequencer top test check clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # SET-UP
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
-	@for tool in xschem yosys ngspice iverilog signoff; do \
+	@for tool in xschem yosys ngspice iverilog magic netgen signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # MAIN JOB
@@ -34,9 +36,14 @@ test: deps
 # signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN, where every failure
 # stands in signoff/pending, and 1 on SIGNOFF FAIL.
 check: deps all test
-	signoff run signoff/si_dsm.toml
-	@echo "== signoff/pending"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== CPU time of the benches"; \
+	for config in $(CONFIGS); do \
+		$(PYTHON) -m si_dsm.cputime $(BUILD)/signoff/$$(basename $$config .toml)/spec || status=1; done; \
+	echo "== signoff/pending"; \
+	grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
 
 # SCHEMATICS
 
