@@ -128,6 +128,31 @@ Findings
        phase with the transistor bias_ref in place, and reports the worst shift.
      - supply_step at ss and ff, 8 samples. The held states do move the most, and the row is
        still missed and pending.
+   * - 16
+     - The top bench at trtol = 3 read 3.07 %FS at tt against 0.07 %FS at trtol = 1. Five clocks
+       in 416 recorded a bit that was not the decision the DACs steered, because the retiming
+       flop stored the wrong state under a long time step.
+     - serious
+     - Breakpoints every 0.1 ns for 2.5 ns after each rising clock edge in the top bench. The
+       tracking script counts the clocks whose recorded bit differs from the steered decision
+       and those with y equal to yb, and two rows of the configuration hold both at zero. The
+       comparator's set-reset hold keeps y and yb complementary.
+     - top (bit_steering and decision_complementary at every corner; dc_tracking_typical); top
+       at tt under trtol = 1, recorded in the note on flip-flops under long time steps
+   * - 17
+     - The sequencer miscounted at ff under the default tolerance and ready never rose, and with
+       chgtol = 1e-16 it came 22.2 us after pd.
+     - serious
+     - The same step guides. The clock net has no skew and the count is right at trtol = 1, so
+       it was no hold race, and clk_gated keeps the clock gate's own drive.
+     - top (wakeup at ff); runs of the sequencer with clock_phases at every corner, in the same
+       note
+   * - 18
+     - top took 26 to 34 CPU minutes a corner and CI 133, over the 15 and 150 of the plan.
+     - serious
+     - KLU and reltol = 2e-3, each about a quarter less time, against 13 % more for the step
+       guides.
+     - README, CPU time of each bench from the CI run's logs
 
 Checked and holding
 -------------------
