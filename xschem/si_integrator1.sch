@@ -117,27 +117,27 @@ T {W/L 5/2 x4: memory B, same as A, holds -v} 2480 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 800 0 0 {name=MWAP W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 830 0 1 {name=l73 lab=gap}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l74 lab=p1b}
-C {devices/lab_pin.sym} 3020 770 0 1 {name=l75 lab=gga_switch_p}
+C {devices/lab_pin.sym} 3020 770 0 1 {name=l75 lab=gga_out_p}
 C {devices/lab_pin.sym} 3020 800 0 1 {name=l76 lab=vdd}
 T {W/L 6/0.35 nf 2: sampling switch A on p1, LVT so it conducts at ss 1.62 V} 2980 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 800 0 0 {name=MWBP W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 830 0 1 {name=l77 lab=gbp}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l78 lab=p2b}
-C {devices/lab_pin.sym} 3520 770 0 1 {name=l79 lab=gga_switch_p}
+C {devices/lab_pin.sym} 3520 770 0 1 {name=l79 lab=gga_out_p}
 C {devices/lab_pin.sym} 3520 800 0 1 {name=l80 lab=vdd}
 T {W/L 6/0.35 nf 2: sampling switch B on p2} 3480 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MDAP W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l81 lab=gap}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l82 lab=p1}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l82 lab=p1d}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l83 lab=gap}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l84 lab=vdd}
-T {W/L 3/0.35: half-size dummy on p1, takes back the channel charge of switch A} -20 1150 0 0 0.2 0.2 {}
+T {W/L 3/0.35: half-size dummy on p1d, turns on 13 to 21 ns after switch A opens and takes back its channel charge} -20 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1100 0 0 {name=MDBP W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1130 0 1 {name=l85 lab=gbp}
-C {devices/lab_pin.sym} 480 1100 0 0 {name=l86 lab=p2}
+C {devices/lab_pin.sym} 480 1100 0 0 {name=l86 lab=p2d}
 C {devices/lab_pin.sym} 520 1070 0 1 {name=l87 lab=gbp}
 C {devices/lab_pin.sym} 520 1100 0 1 {name=l88 lab=vdd}
-T {W/L 3/0.35: half-size dummy on p2} 480 1150 0 0 0.2 0.2 {}
+T {W/L 3/0.35: half-size dummy on p2d, same timing for switch B} 480 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1100 0 0 {name=MIP W=21 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1130 0 1 {name=l89 lab=fbp}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l90 lab=p1db}
@@ -150,12 +150,12 @@ C {devices/lab_pin.sym} 1480 1100 0 0 {name=l94 lab=p2db}
 C {devices/lab_pin.sym} 1520 1070 0 1 {name=l95 lab=inp}
 C {devices/lab_pin.sym} 1520 1100 0 1 {name=l96 lab=vdd}
 T {W/L 21/0.35 nf 7: input to the pseudo load on p2d} 1480 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=MNP W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=MNP W=3 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1070 0 1 {name=l97 lab=fbp}
 C {devices/lab_pin.sym} 1980 1100 0 0 {name=l98 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2020 1130 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2020 1100 0 1 {name=l100 lab=vss}
-T {W/L 1/1: CMFB sink T_N, about 11 uA, W/L 1 so X sits near 0.27 V} 1980 1150 0 0 0.2 0.2 {}
+T {W/L 3/4: CMFB sink T_N, about 11 uA. W/L 0.75 keeps X near 0.25 V, and 12 um2 give about 1 mV sigma Vt} 1980 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1100 0 0 {name=MCP W=5 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1070 0 1 {name=l101 lab=outp}
 C {devices/lab_pin.sym} 2480 1100 0 0 {name=l102 lab=gbp}
@@ -208,27 +208,27 @@ T {W/L 5/2 x4: memory B, same as A, holds -v} 2480 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1600 0 0 {name=MWAN W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1630 0 1 {name=l133 lab=gan}
 C {devices/lab_pin.sym} 2980 1600 0 0 {name=l134 lab=p1b}
-C {devices/lab_pin.sym} 3020 1570 0 1 {name=l135 lab=gga_switch_n}
+C {devices/lab_pin.sym} 3020 1570 0 1 {name=l135 lab=gga_out_n}
 C {devices/lab_pin.sym} 3020 1600 0 1 {name=l136 lab=vdd}
 T {W/L 6/0.35 nf 2: sampling switch A on p1, LVT so it conducts at ss 1.62 V} 2980 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1600 0 0 {name=MWBN W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 1630 0 1 {name=l137 lab=gbn}
 C {devices/lab_pin.sym} 3480 1600 0 0 {name=l138 lab=p2b}
-C {devices/lab_pin.sym} 3520 1570 0 1 {name=l139 lab=gga_switch_n}
+C {devices/lab_pin.sym} 3520 1570 0 1 {name=l139 lab=gga_out_n}
 C {devices/lab_pin.sym} 3520 1600 0 1 {name=l140 lab=vdd}
 T {W/L 6/0.35 nf 2: sampling switch B on p2} 3480 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1900 0 0 {name=MDAN W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1930 0 1 {name=l141 lab=gan}
-C {devices/lab_pin.sym} -20 1900 0 0 {name=l142 lab=p1}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l142 lab=p1d}
 C {devices/lab_pin.sym} 20 1870 0 1 {name=l143 lab=gan}
 C {devices/lab_pin.sym} 20 1900 0 1 {name=l144 lab=vdd}
-T {W/L 3/0.35: half-size dummy on p1, takes back the channel charge of switch A} -20 1950 0 0 0.2 0.2 {}
+T {W/L 3/0.35: half-size dummy on p1d, turns on 13 to 21 ns after switch A opens and takes back its channel charge} -20 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1900 0 0 {name=MDBN W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1930 0 1 {name=l145 lab=gbn}
-C {devices/lab_pin.sym} 480 1900 0 0 {name=l146 lab=p2}
+C {devices/lab_pin.sym} 480 1900 0 0 {name=l146 lab=p2d}
 C {devices/lab_pin.sym} 520 1870 0 1 {name=l147 lab=gbn}
 C {devices/lab_pin.sym} 520 1900 0 1 {name=l148 lab=vdd}
-T {W/L 3/0.35: half-size dummy on p2} 480 1950 0 0 0.2 0.2 {}
+T {W/L 3/0.35: half-size dummy on p2d, same timing for switch B} 480 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1900 0 0 {name=MIN W=21 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1930 0 1 {name=l149 lab=fbn}
 C {devices/lab_pin.sym} 980 1900 0 0 {name=l150 lab=p1db}
@@ -241,12 +241,12 @@ C {devices/lab_pin.sym} 1480 1900 0 0 {name=l154 lab=p2db}
 C {devices/lab_pin.sym} 1520 1870 0 1 {name=l155 lab=inn}
 C {devices/lab_pin.sym} 1520 1900 0 1 {name=l156 lab=vdd}
 T {W/L 21/0.35 nf 7: input to the pseudo load on p2d} 1480 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1900 0 0 {name=MNN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1900 0 0 {name=MNN W=3 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1870 0 1 {name=l157 lab=fbn}
 C {devices/lab_pin.sym} 1980 1900 0 0 {name=l158 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2020 1930 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 2020 1900 0 1 {name=l160 lab=vss}
-T {W/L 1/1: CMFB sink T_N, about 11 uA, W/L 1 so X sits near 0.27 V} 1980 1950 0 0 0.2 0.2 {}
+T {W/L 3/4: CMFB sink T_N, about 11 uA. W/L 0.75 keeps X near 0.25 V, and 12 um2 give about 1 mV sigma Vt} 1980 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1900 0 0 {name=MCN W=5 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1870 0 1 {name=l161 lab=outn}
 C {devices/lab_pin.sym} 2480 1900 0 0 {name=l162 lab=gbn}
@@ -285,14 +285,14 @@ C {devices/lab_pin.sym} 1520 2430 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1520 2400 0 1 {name=l184 lab=vss}
 T {W/L 3/4 x2: T_LN, two double-length fingers, 3.8 uA out of X} 1480 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2400 0 0 {name=MKA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2370 0 1 {name=l185 lab=cmfb_sense}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=l186 lab=p1}
+C {devices/lab_pin.sym} 2020 2370 0 1 {name=l185 lab=cmfb_gate}
+C {devices/lab_pin.sym} 1980 2400 0 0 {name=l186 lab=p1d}
 C {devices/lab_pin.sym} 2020 2430 0 1 {name=l187 lab=la}
 C {devices/lab_pin.sym} 2020 2400 0 1 {name=l188 lab=vss}
-T {W/L 1/0.15: CMFB gate follows the sampling pair} 1980 2450 0 0 0.2 0.2 {}
+T {W/L 1/0.15: CMFB gate to shifter A on p1d. p1d and p2d overlap, so the gate never floats} 1980 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2400 0 0 {name=MKPA W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2520 2430 0 1 {name=l189 lab=cmfb_sense}
-C {devices/lab_pin.sym} 2480 2400 0 0 {name=l190 lab=p1b}
+C {devices/lab_pin.sym} 2520 2430 0 1 {name=l189 lab=cmfb_gate}
+C {devices/lab_pin.sym} 2480 2400 0 0 {name=l190 lab=p1db}
 C {devices/lab_pin.sym} 2520 2370 0 1 {name=l191 lab=la}
 C {devices/lab_pin.sym} 2520 2400 0 1 {name=l192 lab=vdd}
 T {W/L 1/0.35: PMOS half of the CMFB transmission gate} 2480 2450 0 0 0.2 0.2 {}
@@ -334,14 +334,14 @@ C {devices/lab_pin.sym} 1520 3230 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 1520 3200 0 1 {name=l216 lab=vss}
 T {W/L 3/4 x2: T_LN, two double-length fingers, 3.8 uA out of X} 1480 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 3200 0 0 {name=MKB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 3170 0 1 {name=l217 lab=cmfb_sense}
-C {devices/lab_pin.sym} 1980 3200 0 0 {name=l218 lab=p2}
+C {devices/lab_pin.sym} 2020 3170 0 1 {name=l217 lab=cmfb_gate}
+C {devices/lab_pin.sym} 1980 3200 0 0 {name=l218 lab=p2d}
 C {devices/lab_pin.sym} 2020 3230 0 1 {name=l219 lab=lb}
 C {devices/lab_pin.sym} 2020 3200 0 1 {name=l220 lab=vss}
-T {W/L 1/0.15: CMFB gate follows the sampling pair} 1980 3250 0 0 0.2 0.2 {}
+T {W/L 1/0.15: CMFB gate to shifter B on p2d} 1980 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 3200 0 0 {name=MKPB W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2520 3230 0 1 {name=l221 lab=cmfb_sense}
-C {devices/lab_pin.sym} 2480 3200 0 0 {name=l222 lab=p2b}
+C {devices/lab_pin.sym} 2520 3230 0 1 {name=l221 lab=cmfb_gate}
+C {devices/lab_pin.sym} 2480 3200 0 0 {name=l222 lab=p2db}
 C {devices/lab_pin.sym} 2520 3170 0 1 {name=l223 lab=lb}
 C {devices/lab_pin.sym} 2520 3200 0 1 {name=l224 lab=vdd}
 T {W/L 1/0.35: PMOS half of the CMFB transmission gate} 2480 3250 0 0 0.2 0.2 {}
@@ -425,105 +425,120 @@ C {devices/lab_pin.sym} 1500 4830 0 1 {name=l272 lab=vss}
 T {W/L 44/44 MIM, about 4 pF: memory capacitor for the kT/C budget} 1480 4850 0 0 0.2 0.2 {}
 T {BIAS LINE FILTER} -40 5140 0 0 0.6 0.6 {}
 T {The tails, GGA sinks and reference branches mirror the filtered line ibf, because the bias current from ib moves for about 100 ns after a supply step} -40 5200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 5300 0 0 {name=RF L=150 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 5270 0 1 {name=l273 lab=ib}
-C {devices/lab_pin.sym} 0 5330 0 1 {name=l274 lab=ibf}
-C {devices/lab_pin.sym} -20 5300 0 0 {name=l275 lab=vss}
-T {L 150, about 1.1 MOhm: filter resistor, with MFC about 10 us} -20 5350 0 0 0.2 0.2 {}
-T {LOOP PROBES} -40 5640 0 0 0.6 0.6 {}
-T {Zero-volt probes that open the GGA and CMFB loops for the loop-gain bench, shorts in LVS} -40 5700 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 0 5800 0 0 {name=vprobe_gga_p value="dc 0 ac 0" savecurrent=false lvs_ignore=short}
-C {devices/lab_pin.sym} 0 5770 0 1 {name=l276 lab=gga_switch_p}
-C {devices/lab_pin.sym} 0 5830 0 1 {name=l277 lab=gga_out_p}
-C {devices/vsource.sym} 500 5800 0 0 {name=vprobe_gga_n value="dc 0 ac 0" savecurrent=false lvs_ignore=short}
-C {devices/lab_pin.sym} 500 5770 0 1 {name=l278 lab=gga_switch_n}
-C {devices/lab_pin.sym} 500 5830 0 1 {name=l279 lab=gga_out_n}
-C {devices/vsource.sym} 1000 5800 0 0 {name=vprobe_cmfb value="dc 0 ac 0" savecurrent=false lvs_ignore=short}
-C {devices/lab_pin.sym} 1000 5770 0 1 {name=l280 lab=cmfb_gate}
-C {devices/lab_pin.sym} 1000 5830 0 1 {name=l281 lab=cmfb_sense}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 5300 0 0 {name=RF1 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 5270 0 1 {name=lrf1a lab=ib}
+C {devices/lab_pin.sym} 0 5330 0 1 {name=lrf1b lab=rf1}
+C {devices/lab_pin.sym} -20 5300 0 0 {name=lrf1c lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 5300 0 0 {name=RF2 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 5270 0 1 {name=lrf2a lab=rf1}
+C {devices/lab_pin.sym} 300 5330 0 1 {name=lrf2b lab=rf2}
+C {devices/lab_pin.sym} 280 5300 0 0 {name=lrf2c lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 5300 0 0 {name=RF3 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 5270 0 1 {name=lrf3a lab=rf2}
+C {devices/lab_pin.sym} 600 5330 0 1 {name=lrf3b lab=rf3}
+C {devices/lab_pin.sym} 580 5300 0 0 {name=lrf3c lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 5300 0 0 {name=RF4 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 5270 0 1 {name=lrf4a lab=rf3}
+C {devices/lab_pin.sym} 900 5330 0 1 {name=lrf4b lab=rf4}
+C {devices/lab_pin.sym} 880 5300 0 0 {name=lrf4c lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 5300 0 0 {name=RF5 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 5270 0 1 {name=lrf5a lab=rf4}
+C {devices/lab_pin.sym} 1200 5330 0 1 {name=lrf5b lab=rf5}
+C {devices/lab_pin.sym} 1180 5300 0 0 {name=lrf5c lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 5300 0 0 {name=RF6 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 5270 0 1 {name=lrf6a lab=rf5}
+C {devices/lab_pin.sym} 1500 5330 0 1 {name=lrf6b lab=ibf}
+C {devices/lab_pin.sym} 1480 5300 0 0 {name=lrf6c lab=vss}
+T {L 185 x6 in series, about 1.1 MOhm at tt: filter resistor, with MFC about 10 us. res_high_po, because res_xhigh_po loses its temperature coefficient in ngspice} -20 5370 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 6140 0 0 0.6 0.6 {}
 T {5 fF estimated wire load on every internal net, dropped from the LVS netlist} -40 6200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 6300 0 0 {name=Cw1 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 0 6300 0 0 {name=Cw1 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 0 6270 0 1 {name=l282 lab=ibf}
 C {devices/lab_pin.sym} 0 6330 0 1 {name=l283 lab=vss}
-C {devices/capa.sym} 300 6300 0 0 {name=Cw2 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 300 6300 0 0 {name=Cw2 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 300 6270 0 1 {name=l284 lab=vbp}
 C {devices/lab_pin.sym} 300 6330 0 1 {name=l285 lab=vss}
-C {devices/capa.sym} 600 6300 0 0 {name=Cw3 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 600 6300 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 600 6270 0 1 {name=l286 lab=rs}
 C {devices/lab_pin.sym} 600 6330 0 1 {name=l287 lab=vss}
-C {devices/capa.sym} 900 6300 0 0 {name=Cw4 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 900 6300 0 0 {name=Cw4 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 900 6270 0 1 {name=l288 lab=vr}
 C {devices/lab_pin.sym} 900 6330 0 1 {name=l289 lab=vss}
-C {devices/capa.sym} 1200 6300 0 0 {name=Cw5 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 1200 6300 0 0 {name=Cw5 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1200 6270 0 1 {name=l290 lab=vgg}
 C {devices/lab_pin.sym} 1200 6330 0 1 {name=l291 lab=vss}
-C {devices/capa.sym} 1500 6300 0 0 {name=Cw6 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 1500 6300 0 0 {name=Cw6 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 6270 0 1 {name=l292 lab=vcn}
 C {devices/lab_pin.sym} 1500 6330 0 1 {name=l293 lab=vss}
-C {devices/capa.sym} 1800 6300 0 0 {name=Cw7 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 1800 6300 0 0 {name=Cw7 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1800 6270 0 1 {name=l294 lab=gs}
 C {devices/lab_pin.sym} 1800 6330 0 1 {name=l295 lab=vss}
-C {devices/capa.sym} 2100 6300 0 0 {name=Cw8 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 2100 6300 0 0 {name=Cw8 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 2100 6270 0 1 {name=l296 lab=gga_out_p}
 C {devices/lab_pin.sym} 2100 6330 0 1 {name=l297 lab=vss}
-C {devices/capa.sym} 2400 6300 0 0 {name=Cw9 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 2400 6300 0 0 {name=Cw9 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 2400 6270 0 1 {name=l298 lab=sp}
 C {devices/lab_pin.sym} 2400 6330 0 1 {name=l299 lab=vss}
-C {devices/capa.sym} 2700 6300 0 0 {name=Cw10 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 2700 6300 0 0 {name=Cw10 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 2700 6270 0 1 {name=l300 lab=gap}
 C {devices/lab_pin.sym} 2700 6330 0 1 {name=l301 lab=vss}
-C {devices/capa.sym} 3000 6300 0 0 {name=Cw11 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 3000 6300 0 0 {name=Cw11 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 3000 6270 0 1 {name=l302 lab=xa}
 C {devices/lab_pin.sym} 3000 6330 0 1 {name=l303 lab=vss}
-C {devices/capa.sym} 3300 6300 0 0 {name=Cw12 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 3300 6300 0 0 {name=Cw12 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 3300 6270 0 1 {name=l304 lab=gbp}
 C {devices/lab_pin.sym} 3300 6330 0 1 {name=l305 lab=vss}
-C {devices/capa.sym} 3600 6300 0 0 {name=Cw13 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 3600 6300 0 0 {name=Cw13 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 3600 6270 0 1 {name=l306 lab=xb}
 C {devices/lab_pin.sym} 3600 6330 0 1 {name=l307 lab=vss}
-C {devices/capa.sym} 3900 6300 0 0 {name=Cw14 m=1 value=5f lvs_ignore=short}
-C {devices/lab_pin.sym} 3900 6270 0 1 {name=l308 lab=gga_switch_p}
-C {devices/lab_pin.sym} 3900 6330 0 1 {name=l309 lab=vss}
-C {devices/capa.sym} 0 6600 0 0 {name=Cw15 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 0 6600 0 0 {name=Cw15 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 0 6570 0 1 {name=l310 lab=q}
 C {devices/lab_pin.sym} 0 6630 0 1 {name=l311 lab=vss}
-C {devices/capa.sym} 300 6600 0 0 {name=Cw16 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 300 6600 0 0 {name=Cw16 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 300 6570 0 1 {name=l312 lab=cmfb_gate}
 C {devices/lab_pin.sym} 300 6630 0 1 {name=l313 lab=vss}
-C {devices/capa.sym} 600 6600 0 0 {name=Cw17 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 600 6600 0 0 {name=Cw17 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 600 6570 0 1 {name=l314 lab=xc}
 C {devices/lab_pin.sym} 600 6630 0 1 {name=l315 lab=vss}
-C {devices/capa.sym} 900 6600 0 0 {name=Cw18 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 900 6600 0 0 {name=Cw18 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 900 6570 0 1 {name=l316 lab=gga_out_n}
 C {devices/lab_pin.sym} 900 6630 0 1 {name=l317 lab=vss}
-C {devices/capa.sym} 1200 6600 0 0 {name=Cw19 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 1200 6600 0 0 {name=Cw19 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1200 6570 0 1 {name=l318 lab=sn}
 C {devices/lab_pin.sym} 1200 6630 0 1 {name=l319 lab=vss}
-C {devices/capa.sym} 1500 6600 0 0 {name=Cw20 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 1500 6600 0 0 {name=Cw20 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 6570 0 1 {name=l320 lab=gan}
 C {devices/lab_pin.sym} 1500 6630 0 1 {name=l321 lab=vss}
-C {devices/capa.sym} 1800 6600 0 0 {name=Cw21 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 1800 6600 0 0 {name=Cw21 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1800 6570 0 1 {name=l322 lab=gbn}
 C {devices/lab_pin.sym} 1800 6630 0 1 {name=l323 lab=vss}
-C {devices/capa.sym} 2100 6600 0 0 {name=Cw22 m=1 value=5f lvs_ignore=short}
-C {devices/lab_pin.sym} 2100 6570 0 1 {name=l324 lab=gga_switch_n}
-C {devices/lab_pin.sym} 2100 6630 0 1 {name=l325 lab=vss}
-C {devices/capa.sym} 2400 6600 0 0 {name=Cw23 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 2400 6600 0 0 {name=Cw23 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 2400 6570 0 1 {name=l326 lab=la}
 C {devices/lab_pin.sym} 2400 6630 0 1 {name=l327 lab=vss}
-C {devices/capa.sym} 2700 6600 0 0 {name=Cw24 m=1 value=5f lvs_ignore=short}
-C {devices/lab_pin.sym} 2700 6570 0 1 {name=l328 lab=cmfb_sense}
-C {devices/lab_pin.sym} 2700 6630 0 1 {name=l329 lab=vss}
-C {devices/capa.sym} 3000 6600 0 0 {name=Cw25 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 3000 6600 0 0 {name=Cw25 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 3000 6570 0 1 {name=l330 lab=rstb}
 C {devices/lab_pin.sym} 3000 6630 0 1 {name=l331 lab=vss}
-C {devices/capa.sym} 3300 6600 0 0 {name=Cw26 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 3300 6600 0 0 {name=Cw26 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 3300 6570 0 1 {name=l332 lab=lb}
 C {devices/lab_pin.sym} 3300 6630 0 1 {name=l333 lab=vss}
-C {devices/capa.sym} 3600 6600 0 0 {name=Cw27 m=1 value=5f lvs_ignore=short}
+C {devices/capa.sym} 3600 6600 0 0 {name=Cw27 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 3600 6570 0 1 {name=l334 lab=lc}
 C {devices/lab_pin.sym} 3600 6630 0 1 {name=l335 lab=vss}
+C {devices/capa.sym} 0 6900 0 0 {name=Cw28 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 0 6870 0 1 {name=lw28a lab=rf1}
+C {devices/lab_pin.sym} 0 6930 0 1 {name=lw28b lab=vss}
+C {devices/capa.sym} 300 6900 0 0 {name=Cw29 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 6870 0 1 {name=lw29a lab=rf2}
+C {devices/lab_pin.sym} 300 6930 0 1 {name=lw29b lab=vss}
+C {devices/capa.sym} 600 6900 0 0 {name=Cw30 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 600 6870 0 1 {name=lw30a lab=rf3}
+C {devices/lab_pin.sym} 600 6930 0 1 {name=lw30b lab=vss}
+C {devices/capa.sym} 900 6900 0 0 {name=Cw31 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 900 6870 0 1 {name=lw31a lab=rf4}
+C {devices/lab_pin.sym} 900 6930 0 1 {name=lw31b lab=vss}
+C {devices/capa.sym} 1200 6900 0 0 {name=Cw32 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 6870 0 1 {name=lw32a lab=rf5}
+C {devices/lab_pin.sym} 1200 6930 0 1 {name=lw32b lab=vss}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 80 0 0 {name=p3 lab=inp}
