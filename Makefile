@@ -74,3 +74,22 @@ $(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
 
 clean:
 	rm -rf $(BUILD)
+
+# LOOP-GAIN BENCH COPIES
+
+# The loops bench runs copies of both integrators with probes in their loops. This rewrites
+# them from the netlists, and the tests fail while they are stale.
+.PHONY: loops-copy
+loops-copy: $(BUILD)/xschem/si_integrator1.spice $(BUILD)/xschem/si_integrator2.spice
+	$(PYTHON) -m si_dsm.loop_copy $^ --deck benches/loops.sp
+
+# RECORDS OUTSIDE CI
+
+# Input offset of si_integrator1 over 8 mismatch samples at tt, one line a sample.
+.PHONY: integrator-offset
+integrator-offset: netlists
+	@mkdir -p $(BUILD)/records
+	signoff sim signoff/si_dsm.toml integrator --corner tt --samples 8 > $(BUILD)/records/integrator_offset.log
+	grep -H -E '^(input_offset_pct|transfer_error_pct) =' $(BUILD)/signoff/si_dsm.sim.integrator/spec/integrator/*/run.log \
+		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_offset.txt
+	cat $(BUILD)/records/integrator_offset.txt
