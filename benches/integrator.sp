@@ -138,8 +138,6 @@ save i(vinp) i(vinn) i(vfbp) i(vfbn) i(vout_p) i(vout_n) i(vdd)
 + @m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmla.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmla.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmlb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmlb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xint1.xmta.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmta.msky130_fd_pr__nfet_01v8[vdsat]
@@ -224,7 +222,7 @@ echo "bench_supply_ua = $&bench_supply_ua"
 * HEADROOM
 * Vds minus Vdsat of each main device, the least value at the end of every half period of the
 * test clocks, 3 ns before p1 or p2 falls and the comparator latches, so the switching edges
-* do not count.
+* do not count. The level shifters T_L are diodes, always saturated, and are left out.
 let headroom_xmpp = abs(@m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_xmpn = abs(@m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_xmgp = abs(@m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -235,8 +233,6 @@ let headroom_xmap = abs(@m.xint1.xmap.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@
 let headroom_xman = abs(@m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let headroom_xmbp = abs(@m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let headroom_xmbn = abs(@m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmla = abs(@m.xint1.xmla.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmla.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmlb = abs(@m.xint1.xmlb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmlb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let headroom_xmcp = abs(@m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let headroom_xmcn = abs(@m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let headroom_xmta = abs(@m.xint1.xmta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmta.msky130_fd_pr__nfet_01v8[vdsat])
@@ -245,7 +241,7 @@ let headroom_xmnp = abs(@m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi
 let headroom_xmnn = abs(@m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_second_xmop = abs(@m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_second_xmon = abs(@m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-foreach device xmpp xmpn xmgp xmgn xmap xman xmbp xmbn xmta xmtb xmla xmlb xmnp xmnn xmcp xmcn xmop xmon second_xmop second_xmon
+foreach device xmpp xmpn xmgp xmgn xmap xman xmbp xmbn xmta xmtb xmnp xmnn xmcp xmcn xmop xmon second_xmop second_xmon
   let margin_$device = 10
   let k = 0
   repeat 20
@@ -278,10 +274,6 @@ let margin_mv = 1e3*margin_xmta
 echo "vds_margin_tail_a_mv = $&margin_mv"
 let margin_mv = 1e3*margin_xmtb
 echo "vds_margin_tail_b_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmla
-echo "vds_margin_level_shifter_a_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmlb
-echo "vds_margin_level_shifter_b_mv = $&margin_mv"
 let margin_mv = 1e3*margin_xmnp
 echo "vds_margin_cmfb_p_mv = $&margin_mv"
 let margin_mv = 1e3*margin_xmnn
