@@ -89,7 +89,8 @@ loops-copy: $(BUILD)/xschem/si_integrator1.spice $(BUILD)/xschem/si_integrator2.
 .PHONY: integrator-offset
 integrator-offset: netlists
 	@mkdir -p $(BUILD)/records
-	signoff sim signoff/si_dsm.toml integrator --corner tt --samples 8 > $(BUILD)/records/integrator_offset.log
-	grep -H -E '^(input_offset_pct|transfer_error_pct) =' $(BUILD)/signoff/si_dsm.sim.integrator/spec/integrator/*/run.log \
+	signoff sim signoff/si_dsm.toml integrator --corner tt --samples 8 -j 2 --out $(BUILD)/records/integrator_offset \
+		> $(BUILD)/records/integrator_offset.log
+	grep -H -E '^(input_offset_pct|transfer_error_pct) =' $(BUILD)/records/integrator_offset/spec/integrator/*/run.log \
 		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_offset.txt
 	cat $(BUILD)/records/integrator_offset.txt
