@@ -9,7 +9,7 @@ Symptom
 Fix
    The filter resistor is six res_high_po_0p35 segments of L 185 in series (rf1 to rf5
    between them, each with its 5 fF wire load). A plain ngspice operating point gives
-   1.14 MOhm at tt, 1.22 MOhm at ss and 1.04 MOhm at ff, against 1.11, 1.27 and 0.94 MOhm for
+   1.11 MOhm at tt, 1.19 MOhm at ss and 1.01 MOhm at ff, against 1.11, 1.27 and 0.94 MOhm for
    the old device, so the filter stays near 10 us with MFC.
 
 Run
