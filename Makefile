@@ -83,8 +83,8 @@ clean:
 	rm -rf $(BUILD)
 
 # LAYOUT
-# The drawn first integrator, and the schematic netlist it is matched against: the
-# zero-volt loop probes become shorts and the estimated wire loads go.
+# The drawn first integrator, and the schematic netlist it is matched against, which
+# drops the estimated wire loads.
 .PHONY: layout
 
 layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice $(BUILD)/layout/integrator.sp
@@ -96,12 +96,30 @@ $(BUILD)/layout/si_integrator1.gds: layout/si_integrator1.tcl
 
 $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 	@mkdir -p $(@D)
-	sed -e '/^[Vv]probe_/d' -e '/^[Cc]w[0-9]/d' \
-		-e 's/\bgga_switch_p\b/gga_out_p/g' -e 's/\bgga_switch_n\b/gga_out_n/g' \
-		-e 's/\bcmfb_gate\b/cmfb_sense/g' $< > $@
+	sed -e '/^[Cc]w[0-9]/d' $< > $@
 
 # The integrator bench without its headroom probes, which name schematic devices that
 # the extracted netlist numbers afresh.
 $(BUILD)/layout/integrator.sp: benches/integrator.sp
 	@mkdir -p $(@D)
 	sed -e '/^+ @m\.xint1\./d' -e '/^\* HEADROOM/,/^\.endc/{/^\.endc/!d;}' $< > $@
+
+# LOOP-GAIN BENCH COPIES
+
+# The loops bench runs copies of both integrators with probes in their loops. This rewrites
+# them from the netlists, and the tests fail while they are stale.
+.PHONY: loops-copy
+loops-copy: $(BUILD)/xschem/si_integrator1.spice $(BUILD)/xschem/si_integrator2.spice
+	$(PYTHON) -m si_dsm.loop_copy $^ --deck benches/loops.sp
+
+# RECORDS OUTSIDE CI
+
+# Input offset of si_integrator1 over 8 mismatch samples at tt, one line a sample.
+.PHONY: integrator-offset
+integrator-offset: netlists
+	@mkdir -p $(BUILD)/records
+	signoff sim signoff/si_dsm.toml integrator --corner tt --samples 8 -j 2 --out $(BUILD)/records/integrator_offset \
+		> $(BUILD)/records/integrator_offset.log
+	grep -H -E '^(input_offset_pct|transfer_error_pct) =' $(BUILD)/records/integrator_offset/spec/integrator/*/run.log \
+		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_offset.txt
+	cat $(BUILD)/records/integrator_offset.txt
