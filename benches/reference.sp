@@ -39,6 +39,11 @@ xload_int1_ramp int1_load_ramp int1_load_ramp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=
 xload_int2_ramp int2_ramp int2_ramp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=6 nf=2
 xload_comp_ramp comp_ramp comp_ramp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 
+* RESISTOR REPLICA
+* A copy of the core resistor at the core's voltage gives R at the corner and temperature.
+vreplica replica 0 0.1375
+xreplica replica 0 0 sky130_fd_pr__res_generic_nd W=1 L=177
+
 * CURRENT DACS
 * The DACs have their own supply so that the reference current can be read apart.
 * Their outputs go to zero-volt ammeters held at vdd - 0.25 V, the drain-node
@@ -58,8 +63,19 @@ xdac2_ramp supply_dac 0 d db p2d p2db drain drain dac2_ramp current_dac
 
 .control
 set num_threads=1
-save i(vmeter_enable) i(vmeter_ramp) i(vmeter_p) i(vmeter_n) i(vsupply_enable)
+save i(vmeter_enable) i(vmeter_ramp) i(vmeter_p) i(vmeter_n) i(vsupply_enable) i(vreplica)
 tran 1n $&t_end
+
+* EXPECTED CURRENT
+* I = n Ut ln K / R with K = 8. n is 2.52, not the weak-inversion slope of about 1.3, because
+* the core pair runs near moderate inversion. It is the value that gives the design's 6.5 uA on
+* the typical resistor at 27 C, and it is held fixed, so only Ut and R follow the corner.
+let slope = 2.52
+let thermal_voltage = 8.617333e-5*(@r.xreplica.r0[temp] + 273.15)
+meas tran replica_current avg i(vreplica) from=$&t_enable to=$&t_end
+let resistance = 0.1375/abs(replica_current)
+let expected = slope*thermal_voltage*ln(8)/resistance
+let band = 0.1
 
 * FINAL CURRENTS
 let final_from = t_end - 2u
@@ -67,16 +83,21 @@ meas tran final_enable avg i(vmeter_enable) from=$&final_from to=$&t_end
 meas tran final_ramp avg i(vmeter_ramp) from=$&final_from to=$&t_end
 meas tran supply avg i(vsupply_enable) from=$&final_from to=$&t_end
 let current_ratio = final_enable/6.5e-6
+let expected_ratio = final_enable/expected
+let expected_ua = expected*1e6
 let bias_supply_ua = -supply*1e6
 
 * START-UP
-* The last time that the current lies more than 2% off its final value, taken
-* from bias_en rising or from the end of the supply ramp.
+* The last time that the current lies more than 2% off its final value, or outside the band
+* around the expected current, taken from bias_en rising or from the end of the supply ramp.
+* A reference that never starts is late until the end of the run.
+let outside_enable = abs(i(vmeter_enable)/expected - 1) gt band
 let error_enable = abs(i(vmeter_enable)/final_enable - 1)
-let late_enable = (time gt t_enable)*(error_enable gt 0.02)*time
+let late_enable = (time gt t_enable)*(((error_enable gt 0.02) + outside_enable) gt 0)*time
 let startup_enable_us = (vecmax(late_enable) - t_enable)*1e6
+let outside_ramp = abs(i(vmeter_ramp)/expected - 1) gt band
 let error_ramp = abs(i(vmeter_ramp)/final_ramp - 1)
-let late_ramp = (time gt t_ramp)*(error_ramp gt 0.02)*time
+let late_ramp = (time gt t_ramp)*(((error_ramp gt 0.02) + outside_ramp) gt 0)*time
 let startup_ramp_us = (vecmax(late_ramp) - t_ramp)*1e6
 if startup_enable_us < 0
   let startup_enable_us = 0
@@ -105,6 +126,8 @@ echo "startup_us = $&startup_us"
 echo "startup_enable_us = $&startup_enable_us"
 echo "startup_ramp_us = $&startup_ramp_us"
 echo "current_ratio = $&current_ratio"
+echo "expected_ua = $&expected_ua"
+echo "expected_ratio = $&expected_ratio"
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "dac_level_ua = $&dac_level_ua"
 echo "dac_differential_ua = $&dac_differential_ua"
