@@ -96,3 +96,27 @@ Run
    currents written out, run stepped and quiet, and compared at the end of every p1. Then
    the supply_step bench at ss with its 8 mismatch samples, and the integrator and loops
    benches.
+
+Bench with the real loads
+   The bench now loads si_integrator2 with the comparator, steers both DACs 2.2 ns to 2.8 ns
+   after p1 falls, takes its twelve steps from v(vdd) itself and checks that the quiet run's
+   supply stays flat. It runs with Gear integration (supply-step bench note on ammeter ringing)
+   and KLU. The same cells then read as follows.
+
+   ============================================  ================  ================
+   Run                                           Old bench         New bench
+   ============================================  ================  ================
+   supply_step, tt, no mismatch                  0.31 %            0.306 %
+   supply_step, ss, 8 mismatch samples           0.46 to 1.64 %    0.605 to 1.319 %
+   supply_step, ff, 8 mismatch samples           0.33 to 0.51 %    0.278 to 0.451 %
+   ============================================  ================  ================
+
+   The row is met at ff and missed on every sample at ss. On every sample at both corners the
+   worst shift is in clock 9, after the steps up and down within p2 with the state at +2.7 FS.
+   The steps within p1 move the output by less than 0.2 % at tt.
+
+   We have not yet recorded a design attempt on the new bench. A DAC pseudo load at the virtual
+   ground is recorded in its own note and was not adopted.
+
+Run
+   supply_step bench at tt without mismatch, and at ss and ff with 8 mismatch samples each.
