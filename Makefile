@@ -105,3 +105,14 @@ $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 $(BUILD)/layout/integrator.sp: benches/integrator.sp
 	@mkdir -p $(@D)
 	sed -e '/^+ @m\.xint1\./d' -e '/^\* HEADROOM/,/^\.endc/{/^\.endc/!d;}' $< > $@
+
+# CROSSINGS
+# The shortest benches at the corners that cross the specification's ranges, outside CI.
+# Every printed line goes to build/crossings/results.txt. A missed row does not stop the
+# target, a run that gives no figure does.
+CROSSING_CORNERS := ss_hot ss_cold_high ff_low ff_cold_high ss_res_low ff_res_high tt_res_low tt_res_high
+CROSSING_BENCHES := reference loops integrator
+.PHONY: crossings
+
+crossings: netlists
+	sh crossings/run.sh $(BUILD)/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"
