@@ -1,0 +1,432 @@
+Crossing runs
+=============
+
+CI runs every bench at three corners, tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Each of these moves process,
+supply, temperature and passives together, so a block can meet its rows there and still fail where
+the ranges are combined the other way. Before the corners count as closed, we run the shortest
+bench of each block once at those crossings, outside CI.
+
+Corners
+-------
+
+The crossing corners are added to the sign-off configuration by crossings/si_dsm.toml, which
+includes the project's configuration unchanged and adds only corners. It lives outside signoff/
+so that CI does not run it, and its own name (si_dsm_crossings) keeps its run folders apart from
+those of the project's configuration. No limit is changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - What it crosses
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+     - slow devices, hot, low supply
+   * - ss_cold_high
+     - ss
+     - 1.98
+     - -40
+     - high
+     - slow and cold at the high supply
+   * - ff_low
+     - ff
+     - 1.62
+     - 85
+     - low
+     - fast and hot at the low supply, the headroom case of the integrator
+   * - ff_cold_high
+     - ff
+     - 1.98
+     - -40
+     - low
+     - fast devices, cold, high supply
+   * - ss_res_low
+     - ss
+     - 1.62
+     - -40
+     - low
+     - passives against slow devices
+   * - ff_res_high
+     - ff
+     - 1.98
+     - 85
+     - high
+     - passives against fast devices
+   * - tt_res_low
+     - tt
+     - 1.8
+     - 27
+     - low
+     - passives alone, low
+   * - tt_res_high
+     - tt
+     - 1.8
+     - 27
+     - high
+     - passives alone, high
+
+Running
+-------
+
+``make crossings`` runs the benches reference, loops and integrator at each crossing, one
+``signoff sim crossings/si_dsm.toml BENCH --corner NAME -j 1`` per case and two at a time, each
+with its own run folder under build/crossings/runs. Every printed line goes to
+build/crossings/results.txt, followed by one line for each row. The target fails when a run gives
+no figure or stops with an error. A missed row does not stop it, because signoff sim exits 1 on a
+miss as well, and the miss is read from the results.
+
+The top and supply_step benches are left out. Top takes over 30 CPU minutes a corner, and
+supply_step runs 8 mismatch samples. The 24 runs took 19.7 CPU minutes in all, of which the
+integrator bench took 15.3 (91 to 166 s a run), the reference bench 2.6 and the loops bench 1.8.
+
+Results
+-------
+
+Every figure below comes from the schematics, with junction areas and estimated wire loads, from
+one ``make crossings`` run. The results of that run are kept in crossings/results.txt. The cells
+are those of this branch at the time of the run. The integrator schematic and the integrator and
+loops benches are being changed, so the integrator and loops figures must be made again once that
+change is in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Row
+     - Figure
+     - Limit
+     - Status
+   * - ss_hot
+     - reference
+     - reference_startup
+     - 0.548 us
+     - at most 4 us
+     - met
+   * - ss_hot
+     - loops
+     - gga_phase_margin
+     - 67.3 deg
+     - at least 45 deg
+     - met
+   * - ss_hot
+     - loops
+     - cmfb_phase_margin
+     - 90.0 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - ss_hot
+     - integrator
+     - integrator_error
+     - 0.700 %
+     - at most 1 %
+     - met
+   * - ss_cold_high
+     - reference
+     - reference_startup
+     - 0.370 us
+     - at most 4 us
+     - met
+   * - ss_cold_high
+     - loops
+     - gga_phase_margin
+     - 65.8 deg
+     - at least 45 deg
+     - met
+   * - ss_cold_high
+     - loops
+     - cmfb_phase_margin
+     - 93.7 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - ss_cold_high
+     - integrator
+     - integrator_error
+     - 0.565 %
+     - at most 1 %
+     - met
+   * - ff_low
+     - reference
+     - reference_startup
+     - 0.426 us
+     - at most 4 us
+     - met
+   * - ff_low
+     - loops
+     - gga_phase_margin
+     - 62.8 deg
+     - at least 45 deg
+     - met
+   * - ff_low
+     - loops
+     - cmfb_phase_margin
+     - 85.4 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - ff_low
+     - integrator
+     - integrator_error
+     - 0.935 %
+     - at most 1 %
+     - met, 0.065 % to spare
+   * - ff_cold_high
+     - reference
+     - reference_startup
+     - 0.299 us
+     - at most 4 us
+     - met
+   * - ff_cold_high
+     - loops
+     - gga_phase_margin
+     - 62.3 deg
+     - at least 45 deg
+     - met
+   * - ff_cold_high
+     - loops
+     - cmfb_phase_margin
+     - 87.0 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - ff_cold_high
+     - integrator
+     - integrator_error
+     - 0.390 %
+     - at most 1 %
+     - met
+   * - ss_res_low
+     - reference
+     - reference_startup
+     - 0.455 us
+     - at most 4 us
+     - met
+   * - ss_res_low
+     - loops
+     - gga_phase_margin
+     - 63.0 deg
+     - at least 45 deg
+     - met
+   * - ss_res_low
+     - loops
+     - cmfb_phase_margin
+     - 90.3 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - ss_res_low
+     - integrator
+     - integrator_error
+     - 0.559 %
+     - at most 1 %
+     - met
+   * - ff_res_high
+     - reference
+     - reference_startup
+     - 0.403 us
+     - at most 4 us
+     - met
+   * - ff_res_high
+     - loops
+     - gga_phase_margin
+     - 66.2 deg
+     - at least 45 deg
+     - met
+   * - ff_res_high
+     - loops
+     - cmfb_phase_margin
+     - 86.8 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - ff_res_high
+     - integrator
+     - integrator_error
+     - 0.551 %
+     - at most 1 %
+     - met
+   * - tt_res_low
+     - reference
+     - reference_startup
+     - 0.379 us
+     - at most 4 us
+     - met
+   * - tt_res_low
+     - loops
+     - gga_phase_margin
+     - 62.7 deg
+     - at least 45 deg
+     - met
+   * - tt_res_low
+     - loops
+     - cmfb_phase_margin
+     - 87.1 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - tt_res_low
+     - integrator
+     - integrator_error
+     - 0.334 %
+     - at most 1 %
+     - met
+   * - tt_res_high
+     - reference
+     - reference_startup
+     - 0.431 us
+     - at most 4 us
+     - met
+   * - tt_res_high
+     - loops
+     - gga_phase_margin
+     - 66.8 deg
+     - at least 45 deg
+     - met
+   * - tt_res_high
+     - loops
+     - cmfb_phase_margin
+     - 88.7 deg
+     - at least 45 deg (stretch 60)
+     - met
+   * - tt_res_high
+     - integrator
+     - integrator_error
+     - 0.499 %
+     - at most 1 %
+     - met
+
+Every run gave its figures and every row was met, the stretch row of the common-mode loop
+included. No block stopped working at a crossing, and nothing was mended. For comparison, the
+same benches at tt in this branch gave 0.404 us, 64.8 deg, 88.0 deg and 0.377 %.
+
+Bias and DAC level
+------------------
+
+The reference bench also prints the reference current against its typical value and the DAC
+level. They show how far the crossings move the currents that the loop scales by.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Current against typical
+     - DAC level (uA)
+     - Reference supply (uA)
+   * - ss_hot
+     - 1.023
+     - 6.65
+     - 31.6
+   * - ss_cold_high
+     - 0.844
+     - 5.50
+     - 26.1
+   * - ff_low
+     - 1.154
+     - 7.50
+     - 35.7
+   * - ff_cold_high
+     - 0.955
+     - 6.22
+     - 29.6
+   * - ss_res_low
+     - 1.040
+     - 6.77
+     - 32.1
+   * - ff_res_high
+     - 0.940
+     - 6.12
+     - 29.2
+   * - tt_res_low
+     - 1.114
+     - 7.25
+     - 34.5
+   * - tt_res_high
+     - 0.904
+     - 5.89
+     - 28.0
+
+The current spans 0.844 to 1.154 times typical, inside the 0.78 to 1.23 that the weak-inversion
+beta multiplier on res_generic_nd was chosen for. The resistor corner alone moves it by about
+plus and minus 10 %, and the rest comes with temperature and supply.
+
+Integrator headroom
+-------------------
+
+The integrator bench prints the least Vds minus Vdsat of each main device of the first
+integrator. The grounded-gate devices T_G are the ones that move with the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - T_G (mV)
+     - Tails (mV)
+     - Output sources (mV)
+     - Transfer error (%)
+   * - ss_hot
+     - 165
+     - 99
+     - 102
+     - 0.700
+   * - ss_cold_high
+     - 759
+     - 87
+     - 94
+     - 0.565
+   * - ff_low
+     - 99
+     - 137
+     - 81
+     - 0.935
+   * - ff_cold_high
+     - 709
+     - 119
+     - 80
+     - 0.390
+   * - ss_res_low
+     - 321
+     - 89
+     - 99
+     - 0.559
+   * - ff_res_high
+     - 557
+     - 133
+     - 78
+     - 0.551
+   * - tt_res_low
+     - 377
+     - 119
+     - 94
+     - 0.334
+   * - tt_res_high
+     - 461
+     - 114
+     - 87
+     - 0.499
+
+The crossing ff_low is the binding case of the integrator, as the headroom analysis predicts. The
+low supply pulls the drain nodes down while the memory gates, one Vgs above the level-shifted
+node, do not follow, and at ff and 85 C the bias current is 15 % above typical. T_G keeps 99 mV
+there (110 mV when the headroom was last moved), and the transfer error is 0.935 % against the
+1 % limit. The second worst is ss_hot at 0.700 %, the other crossing at 1.62 V and 85 C. Both have
+the low supply and the hot end in common, so the integrator's error follows the supply and the
+temperature more than the process. The least margin of any device is 78 mV, on the output
+common-mode sources at ff_res_high, still above the 50 mV that every node keeps.
+
+This case meets its row, but with less margin than any of the three CI corners, and it is a
+single run with no mismatch. It should stay in view whenever the integrator changes, and we
+suggest that the integrator bench at ff_low, and the mismatch spread there, be added to what
+CI or the pending list covers.
+
+What was not run
+----------------
+
+- Top and supply_step at the crossings, for the CPU time given above.
+- The comparator, which has no bench of its own and is simulated only in top.
+- The wake-up sequencer, whose flip-flops are simulated only in top.
+- clock_phases and current_dac on their own. Both are in the integrator bench, and current_dac
+  is also in the reference bench.
+- Mismatch samples at any crossing.
