@@ -123,3 +123,14 @@ integrator-offset: netlists
 	grep -H -E '^(input_offset_pct|transfer_error_pct) =' $(BUILD)/records/integrator_offset/spec/integrator/*/run.log \
 		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_offset.txt
 	cat $(BUILD)/records/integrator_offset.txt
+
+# CROSSINGS
+# The shortest benches at the corners that cross the specification's ranges, outside CI.
+# Every printed line goes to build/crossings/results.txt. A missed row does not stop the
+# target, a run that gives no figure does.
+CROSSING_CORNERS := ss_hot ss_cold_high ff_low ff_cold_high ss_res_low ff_res_high tt_res_low tt_res_high
+CROSSING_BENCHES := reference loops integrator
+.PHONY: crossings
+
+crossings: netlists
+	sh crossings/run.sh $(BUILD)/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"
