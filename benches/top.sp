@@ -47,21 +47,13 @@ xload_bitstream bitstream 0 0 vload vload bitstream_out sky130_fd_sc_hd__buf_2
 xload_ready ready 0 0 vload vload ready_out sky130_fd_sc_hd__buf_2
 
 * STEP GUIDES
-* Breakpoints every 0.1 ns from 0.2 to 2.5 ns after each rising clock edge hold the time step
+* Breakpoints every 0.25 ns from 0.2 to 1.95 ns after each rising clock edge hold the time step
 * short while the kit flip-flops switch. With longer steps there the flops settle into the wrong
 * state: the retiming flop dropped a bit at tt and the count flops miscounted at ff.
-vguide1 guide1 0 pulse(0 1 {t_clock + 0.2n} 0.1n 0.1n 0.1n {period})
-vguide2 guide2 0 pulse(0 1 {t_clock + 0.6n} 0.1n 0.1n 0.1n {period})
-vguide3 guide3 0 pulse(0 1 {t_clock + 1.0n} 0.1n 0.1n 0.1n {period})
-vguide4 guide4 0 pulse(0 1 {t_clock + 1.4n} 0.1n 0.1n 0.1n {period})
-vguide5 guide5 0 pulse(0 1 {t_clock + 1.8n} 0.1n 0.1n 0.1n {period})
-vguide6 guide6 0 pulse(0 1 {t_clock + 2.2n} 0.1n 0.1n 0.1n {period})
+vguide1 guide1 0 pulse(0 1 {t_clock + 0.2n} 0.25n 0.25n 0.25n {period})
+vguide2 guide2 0 pulse(0 1 {t_clock + 1.2n} 0.25n 0.25n 0.25n {period})
 rguide1 guide1 0 1k
 rguide2 guide2 0 1k
-rguide3 guide3 0 1k
-rguide4 guide4 0 1k
-rguide5 guide5 0 1k
-rguide6 guide6 0 1k
 
 * KLU and reltol = 2e-3 take about a quarter each off the CPU time. At tt the tracking figure
 * agrees with a run at trtol = 1 and the default reltol within 0.05 %FS.
