@@ -98,11 +98,16 @@ $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 	@mkdir -p $(@D)
 	sed -e '/^[Cc]w[0-9]/d' $< > $@
 
-# The integrator bench without its headroom probes, which name schematic devices that
-# the extracted netlist numbers afresh.
-$(BUILD)/layout/integrator.sp: benches/integrator.sp
+# The integrator bench for the drawn block. Its headroom probes name schematic devices that
+# the extracted netlist numbers afresh, so they go. The blocks around it stay schematics and
+# come in as plain subcircuits, because that configuration lists only the drawn cell.
+DRIVING_CELLS := bias_ref clock_phases current_dac si_integrator2 comparator
+
+$(BUILD)/layout/integrator.sp: benches/integrator.sp $(DRIVING_CELLS:%=$(BUILD)/subckt/%.spice)
 	@mkdir -p $(@D)
-	sed -e '/^+ @m\.xint1\./d' -e '/^\* HEADROOM/,/^\.endc/{/^\.endc/!d;}' $< > $@
+	head -n 1 $< > $@
+	for cell in $(DRIVING_CELLS); do echo ".include \$$ROOT/$(BUILD)/subckt/$$cell.spice" >> $@; done
+	tail -n +2 $< | sed -e '/^+ @m\.xint1\./d' -e '/^\* HEADROOM/,/^\.endc/{/^\.endc/!d;}' >> $@
 
 # LOOP-GAIN BENCH COPIES
 

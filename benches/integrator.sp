@@ -147,6 +147,7 @@ save i(vinp) i(vinn) i(vfbp) i(vfbn) i(vout_p) i(vout_n) i(vdd)
 + @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 0.5n $&t_end uic
+rusage time
 
 * TRANSFER
 * Clock k samples the input just before p1 falls and the feedback just before p2 falls. The

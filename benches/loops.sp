@@ -579,6 +579,7 @@ foreach phase 1 0
   end
   setplot $result_plot
   alter i2cm acmag = 0
+  rusage time
 end
 
 * A run whose bias did not start prints no figure, so it fails.

@@ -65,6 +65,7 @@ xdac2_ramp supply_dac 0 d db p2d p2db drain drain dac2_ramp current_dac
 set num_threads=1
 save i(vmeter_enable) i(vmeter_ramp) i(vmeter_p) i(vmeter_n) i(vsupply_enable) i(vreplica)
 tran 1n $&t_end
+rusage time
 
 * EXPECTED CURRENT
 * I = n Ut ln K / R with K = 8. n is 2.52, not the weak-inversion slope of about 1.3, because

@@ -122,9 +122,12 @@ cw_yb yb 0 50f
 set num_threads=1
 save i(vout_p) i(vout_n) v(vdd)
 tran 0.5n $&t_end
+rusage time
 alterparam step = 0
 reset
+rusage time
 tran 0.5n $&t_end
+rusage time
 
 * SUPPLY EDGES
 * Edges are taken from v(vdd) itself, as crossings of the level halfway up the step.

@@ -14,15 +14,21 @@ class LogError(Exception):
 
 
 def analysis_seconds(log):
-    """The last analysis time that ngspice printed in one run's log, or None."""
-    seconds = None
+    """The analysis time of one run's log, or None where ngspice printed none.
+
+    ngspice's total grows over the analyses of a run and starts again after a reset, so the
+    last figure before each drop is added up.
+    """
+    figures = []
     for line in Path(log).read_text(errors="replace").splitlines():
         if line.startswith("Total analysis time"):
             match = ANALYSIS.match(line)
             if not match:
                 raise LogError(f"{log}: cannot read '{line.strip()}'")
-            seconds = float(match.group(1))
-    return seconds
+            figures.append(float(match.group(1)))
+    if not figures:
+        return None
+    return sum(value for value, following in zip(figures, figures[1:] + [0.0]) if following < value)
 
 
 def collect(spec_folder):

@@ -33,9 +33,16 @@ def test_longest_run_in_either_order(tmp_path):
     assert benches["a"]["longest"] == benches["b"]["longest"] == pytest.approx(50)
 
 
-def test_last_analysis_time_of_a_log_counts(tmp_path):
-    log = write_log(tmp_path, "supply_step", "ss", 10, extra="Total analysis time (seconds) = 25\n")
+def test_growing_analysis_time_counts_once(tmp_path):
+    log = write_log(tmp_path, "top", "tt", 10, extra="Total analysis time (seconds) = 25\n")
     assert cputime.analysis_seconds(log) == pytest.approx(25)
+
+
+@pytest.mark.parametrize("first, second", [(30, 20), (20, 30)])
+def test_analysis_time_after_a_reset_is_added(tmp_path, first, second):
+    extra = f"Total analysis time (seconds) = 0\nTotal analysis time (seconds) = {second}\n"
+    log = write_log(tmp_path, "supply_step", "ss", first, extra=extra)
+    assert cputime.analysis_seconds(log) == pytest.approx(first + second)
 
 
 def test_log_with_no_time_is_counted_as_untimed(tmp_path, capsys):
