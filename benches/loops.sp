@@ -445,6 +445,7 @@ set bias_low = 0
 foreach phase 1 0
   alterparam phase_p1 = $phase
   reset
+  rusage time
 
   * BIAS CHECK
   * A beta multiplier has a second operating point with no current, so the run is void unless
