@@ -33,16 +33,16 @@ set devices {
     MWBP   pfetlvt  3     0.35  2      gbp         p2b        gga_out_p
     MWAN   pfetlvt  3     0.35  2      gan         p1b        gga_out_n
     MWBN   pfetlvt  3     0.35  2      gbn         p2b        gga_out_n
-    MDAP   pfetlvt  3     0.35  1      gap         p1         gap
-    MDBP   pfetlvt  3     0.35  1      gbp         p2         gbp
-    MDAN   pfetlvt  3     0.35  1      gan         p1         gan
-    MDBN   pfetlvt  3     0.35  1      gbn         p2         gbn
+    MDAP   pfetlvt  3     0.35  1      gap         p1d        gap
+    MDBP   pfetlvt  3     0.35  1      gbp         p2d        gbp
+    MDAN   pfetlvt  3     0.35  1      gan         p1d        gan
+    MDBN   pfetlvt  3     0.35  1      gbn         p2d        gbn
     MIP    pfetlvt  3     0.35  7      fbp         p1db       inp
     MJP    pfetlvt  3     0.35  7      q           p2db       inp
     MIN    pfetlvt  3     0.35  7      fbn         p1db       inn
     MJN    pfetlvt  3     0.35  7      q           p2db       inn
-    MNP    nfet     1     1     1      fbp         cmfb_sense vss
-    MNN    nfet     1     1     1      fbn         cmfb_sense vss
+    MNP    nfet     3     4     1      fbp         cmfb_gate  vss
+    MNN    nfet     3     4     1      fbn         cmfb_gate  vss
     MOP    pfetlvt  7     2     3      outp        vbp        vdd
     MON    pfetlvt  7     2     3      outn        vbp        vdd
     MTA    nfet     3     2     12     xa          ibf        vss
@@ -57,10 +57,10 @@ set devices {
     MLNA   nfet     3     4     2      xa          ibf        vss
     MLNB   nfet     3     4     2      xb          ibf        vss
     MLNC   nfet     3     4     1      xc          ibf        vss
-    MKA    nfetlvt  1     0.15  1      cmfb_sense  p1         la
-    MKB    nfetlvt  1     0.15  1      cmfb_sense  p2         lb
-    MKPA   pfetlvt  1     0.35  1      cmfb_sense  p1b        la
-    MKPB   pfetlvt  1     0.35  1      cmfb_sense  p2b        lb
+    MKA    nfetlvt  1     0.15  1      cmfb_gate   p1d        la
+    MKB    nfetlvt  1     0.15  1      cmfb_gate   p2d        lb
+    MKPA   pfetlvt  1     0.35  1      cmfb_gate   p1db       la
+    MKPB   pfetlvt  1     0.35  1      cmfb_gate   p2db       lb
     MXA    nfetlvt  1     0.15  1      gap         rst        gan
     MXB    nfetlvt  1     0.15  1      gbp         rst        gbn
     MXPA   pfetlvt  1     0.35  1      gap         rstb       gan
@@ -75,8 +75,8 @@ set devices {
 set capacitors {CAP gap CBP gbp CBN gbn CAN gan}
 set capacitor_size 44
 
-# Bias filter resistor, drawn straight: name, length, the two end nets
-set resistor {RF 150 ib ibf}
+# Bias filter resistor: name, segment length, segments, their pitch, the two end nets
+set resistor {RF 185 6 0.72 ib ibf}
 
 # ROWS
 # Rows from the bottom. A name takes the next finger of that device, d:NAME draws a
@@ -217,23 +217,43 @@ proc draw_ring {kind x1 y1 x2 y2} {
     return [list [expr {$mx1 + 0.6}] $my2 $oy2]
 }
 
-# Straight resistor along x with its heads; returns the two head terminals
-proc draw_resistor {x y length left right} {
+# Resistor segments stacked along y, each with its two heads, joined head to head on
+# alternate sides; returns the two free heads as terminals
+proc draw_resistor {x y length segments pitch left right} {
     set head 2.2
     set x2 [expr {$x + $head + $length}]
-    rect xpc $x $y [expr {$x + $head}] [expr {$y + 0.35}]
-    rect xpres [expr {$x + $head}] $y $x2 [expr {$y + 0.35}]
-    rect xpc $x2 $y [expr {$x2 + $head}] [expr {$y + 0.35}]
-    set terminals {}
-    foreach {hx net} [list $x $left $x2 $right] {
-        rect li [expr {$hx - 0.08}] [expr {$y - 0.08}] [expr {$hx + $head + 0.08}] [expr {$y + 0.43}]
-        rect mcon [expr {$hx + 0.2}] [expr {$y + 0.09}] [expr {$hx + $head - 0.2}] [expr {$y + 0.26}]
-        rect m1 [expr {$hx + 0.1}] [expr {$y - 0.05}] [expr {$hx + $head - 0.1}] [expr {$y + 0.4}]
-        set vx [expr {$hx + $head / 2.0}]
-        via via1 $vx [expr {$y + 0.175}]
-        lappend terminals [list $net $vx [expr {$y + 0.175}]]
+    for {set i 0} {$i < $segments} {incr i} {
+        set yi [expr {$y + $i * $pitch}]
+        rect xpc $x $yi [expr {$x + $head}] [expr {$yi + 0.35}]
+        rect ppres [expr {$x + $head}] $yi $x2 [expr {$yi + 0.35}]
+        rect xpc $x2 $yi [expr {$x2 + $head}] [expr {$yi + 0.35}]
+        foreach hx [list $x $x2] {
+            rect li [expr {$hx - 0.08}] [expr {$yi - 0.08}] [expr {$hx + $head + 0.08}] [expr {$yi + 0.43}]
+            rect mcon [expr {$hx + 0.2}] [expr {$yi + 0.09}] [expr {$hx + $head - 0.2}] [expr {$yi + 0.26}]
+            rect m1 [expr {$hx + 0.1}] [expr {$yi - 0.05}] [expr {$hx + $head - 0.1}] [expr {$yi + 0.4}]
+        }
     }
-    return $terminals
+
+    # Joints
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set yi [expr {$y + $i * $pitch}]
+        set hx [expr {$i % 2 == 0 ? $x2 : $x}]
+        rect li [expr {$hx - 0.08}] [expr {$yi - 0.08}] [expr {$hx + $head + 0.08}] [expr {$yi + $pitch + 0.43}]
+        rect m1 [expr {$hx + 0.1}] [expr {$yi - 0.05}] [expr {$hx + $head - 0.1}] [expr {$yi + $pitch + 0.4}]
+    }
+
+    # Free heads. With an even count both ends sit on the left, so their vias are set apart along x.
+    set last [expr {$segments - 1}]
+    set y_last [expr {$y + $last * $pitch + 0.175}]
+    set first_x [expr {$x + 0.6}]
+    if {$segments % 2 == 0} {
+        set last_x [expr {$x + $head - 0.6}]
+    } else {
+        set last_x [expr {$x2 + $head / 2.0}]
+    }
+    via via1 $first_x [expr {$y + 0.175}]
+    via via1 $last_x $y_last
+    return [list [list $left $first_x [expr {$y + 0.175}]] [list $right $last_x $y_last]]
 }
 
 # CHANNELS
@@ -290,10 +310,11 @@ set r 0
 
 set x [expr {$ring_band + $ring_margin}]
 set base [expr {$y + $ring_band + $ring_margin}]
-lassign $resistor rname rlength rleft rright
-set channel($r) [draw_resistor $x $base $rlength $rleft $rright]
+lassign $resistor rname rlength rsegments rpitch rleft rright
+set channel($r) [draw_resistor $x $base $rlength $rsegments $rpitch $rleft $rright]
 set x2 [expr {$x + $rlength + 4.4 + 0.5}]
-lassign [draw_ring n 0 [expr {$base - $ring_margin}] [expr {$x2 + $ring_margin}] [expr {$base + 0.35 + $ring_margin}]] rx ry top
+set resistor_top [expr {$base + ($rsegments - 1) * $rpitch + 0.35}]
+lassign [draw_ring n 0 [expr {$base - $ring_margin}] [expr {$x2 + $ring_margin}] [expr {$resistor_top + $ring_margin}]] rx ry top
 lappend channel($r) [list vss $rx $ry]
 set row_top($r) $top
 reserve_channel $r {}
