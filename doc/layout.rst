@@ -4,9 +4,8 @@ First integrator layout
 The first integrator, si_integrator1, is drawn by a Magic Tcl script, layout/si_integrator1.tcl,
 which ``make layout`` runs into build/layout. The script uses the kit's Magic technology and
 paints the kit's device layers itself, with no generator library and no router. The same target
-writes the netlist that the layout is matched against (the schematic with its three zero-volt
-loop probes taken as shorts and its estimated wire loads dropped) and a copy of the integrator
-bench for the extracted block.
+writes the netlist that the layout is matched against (the schematic with its estimated wire
+loads dropped) and a copy of the integrator bench for the extracted block.
 
 .. image:: plots/si_integrator1_layout.png
    :width: 60%
@@ -31,6 +30,13 @@ reaches more than one channel, and vss, join their tracks on a metal4 spine at t
 rows. The capacitors' top plates drop on metal4 straps to their tracks in the top channel, and
 their bottom plates are one metal3 sheet tied to the vss spine.
 
+The bias filter resistor is six segments of 185 um in series, each with its own two heads, so
+the extracted netlist has the six devices of the schematic. They lie in one stack at a pitch of
+0.72 um and are joined head to head on alternate sides. That pitch leaves 0.21 um between the
+local-interconnect heads of neighbouring segments, against a rule of 0.17 um, so the stack is
+about 4 um high. Both free heads, ib and ibf, are on the left, with their vias set apart along
+the head.
+
 Floorplan
 ---------
 
@@ -44,7 +50,8 @@ From the bottom up:
      - Contents
    * - 0
      - substrate
-     - bias filter resistor RF, drawn straight
+     - bias filter resistor, six res_high_po segments RF1 to RF6 of 185 um, stacked and
+       joined head to head
    * - 1
      - substrate
      - tails T_2J of pairs A and B and the copy tail, with the level-shifter sinks
@@ -100,7 +107,7 @@ Results
    * - LVS (Magic and netgen)
      - match
    * - Area
-     - 52,695 um2 (233 um by 226 um)
+     - 54,275 um2 (236 um by 230 um)
    * - Wiring capacitance, C only
      - 2,979 fF in all. The extracted capacitors touch each memory gate with 262 to 288 fF and each
        drain node with 169 to 174 fF
@@ -108,44 +115,61 @@ Results
      - caught by LVS
 
 The integrator bench on the extracted block, driven and loaded by the schematics of
-clock_phases, bias_ref, current_dac and si_integrator2, gives these figures, each from
-``signoff sim signoff/si_integrator1.toml integrator --corner CORNER`` with no mismatch samples.
-The schematic figures are those of the modulator's last sign-off run.
+clock_phases, bias_ref, current_dac, si_integrator2 and the comparator, gives the figures below
+at tt with no mismatch samples. The extracted column is from ``signoff sim
+signoff/si_integrator1.toml integrator --corner tt``, run with the comparator added to that
+configuration's cells (failure note "Layout: integrator bench stops on the comparator"). The
+schematic column is from ``signoff sim signoff/si_dsm.toml integrator --corner tt`` on the same
+schematics, with the estimated wire loads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Transfer error, extracted
+   * - Figure at tt
+     - Extracted
      - Schematic
      - Limit
-   * - tt
-     - 0.838 %
-     - 0.377 %
+   * - Transfer error
+     - 0.876 %
+     - 0.386 %
      - at most 1 %
-   * - ss
-     - 0.880 %
-     - 0.713 %
-     - at most 1 %
-   * - ff
-     - 0.691 %
-     - 0.299 %
-     - at most 1 %
+   * - Gain error
+     - 0.876 %
+     - 0.386 %
+     -
+   * - State loss
+     - 0.197 %
+     - 0.146 %
+     -
+   * - Input offset
+     - 0.154 %
+     - 0.008 %
+     -
+   * - Bench supply current
+     - 476.8 uA
+     - 476.8 uA
+     -
 
-The row is met at all three corners, but the drawn block has used much of the margin at tt and
-ff. The error grows with the state at tt, as in the schematic. We have not yet found which
-parasitic costs the most. The likely ones are the 170 fF of wiring on each drain node and the
-wider source and drain regions of the short units, which add junction area to the drain nodes
-and switch nodes. The mismatch samples of the row have not been run on the layout.
+The row is met at tt, but the drawn block has used half of the margin that the schematic
+leaves. Most of the loss is gain error, with a larger input offset than the schematic's. We have
+not yet found which parasitic costs the most. The likely ones are the 170 fF of wiring on each
+drain node, the wider source and drain regions of the short units, which add junction area to
+the drain nodes and switch nodes, and the unequal coupling into the memory gates listed below.
+The ss and ff corners and the mismatch samples have not been run on this drawing. On the
+drawing before this schematic change, the extracted block gave 0.880 % at ss and 0.691 % at ff.
 
 Open items
 ----------
 
-- The spines take about 45 um at the left of the rows, and the capacitor row sets the width,
-  so a third of the area is empty. Spines only for nets that span rows far apart, and the PMOS
+- The spines take about 45 um at the left of the rows, and the capacitor row and the filter
+  resistor set the width, so a third of the area is empty. Spines only for nets that span rows far apart, and the PMOS
   rows beside the capacitors, would shrink it.
-- The schematic is changing (loop probes removed, CMFB gate hold, resized CMFB pair, sampling
-  dummies re-phased, a new bias filter resistor). The layout follows by edits to the two tables
-  and the resistor line.
+- Tracks and spines lie in the order of their net names, so the memory gates run beside
+  each other and beside one leg's nets more than the other's. The extraction gives 17.3 fF
+  from fbp to gan against 0.8 fF from fbn to gap, 10.4 fF from gga_out_n to gbp against
+  0.4 fF from gga_out_p to gbn, and 11.7 fF from cmfb_gate to gan against 0.2 fF to gap.
+  A first try at a net order that sets each memory gate between bias and supply nets made
+  the transfer error worse, not better (failure note "Layout: memory gates between bias
+  nets"), so the name order stays until we know which coupling matters.
 - The bench for the drawn block is the integrator bench less its headroom probes, because those
   name schematic devices that the extracted netlist numbers afresh.
