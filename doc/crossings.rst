@@ -430,3 +430,12 @@ What was not run
 - clock_phases and current_dac on their own. Both are in the integrator bench, and current_dac
   is also in the reference bench.
 - Mismatch samples at any crossing.
+
+Rerun on the changed integrator
+-------------------------------
+
+We ran `make crossings` again after the integrator change (held CMFB gate, CMFB pair of 3/4,
+real loads in the benches). crossings/results.txt holds the lines of that run. Every case is
+still met except the integrator at ff_low, which now reads 1.069 % against the 1 % row. This case
+stands in the pending list of the sign-off configuration and is not mended yet. The tables above
+are from the run before the change.

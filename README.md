@@ -33,7 +33,7 @@ Block diagram
 | Cell | View | Function |
 |---|---|---|
 | bias_ref | xschem | weak-inversion beta multiplier on res_generic_nd, start-up, power-down, mirrored bias lines |
-| si_integrator1 | xschem | lossless SI integrator, output copy 0.5 |
+| si_integrator1 | xschem, Magic | lossless SI integrator, output copy 0.5, drawn |
 | si_integrator2 | xschem | same core, output copy 1 |
 | current_dac | xschem | cascoded 1-bit DAC, +-6.5 uA differential, steered on p2d (two instances) |
 | comparator | xschem | current quantizer with latch and retiming |
@@ -44,37 +44,48 @@ Block diagram
 Results
 -------
 
-All figures below come from the schematics with junction areas and estimated wire loads. No
-block is drawn yet. Each is from `signoff run signoff/si_dsm.toml` of this landing as CI runs it,
-where a row lists samples the range over its 8 mismatch samples. "Pending" rows stand in
-signoff/pending with their reason.
+The figures below come from `signoff sim signoff/si_dsm.toml BENCH --corner C` of this landing
+on the schematics with junction areas and estimated wire loads, except where a row says
+extracted. The CI run of `make check` repeats every row and prints its table. "Pending" rows
+stand in signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dc_tracking_typical | at most 2 %FS | 3.07 |  |  | pending, missed |
-| dc_tracking | at most 15 %FS | 3.07 | 7.18 | 5.42 | met |
-| wakeup | at most 20 us | 17.8 | 17.8 | 17.8 | met |
-| powerdown_current | at most 1 uA |  |  | 0.498 | met |
-| supply_current | at most 0.8 mA | 0.476 |  |  | met |
-| integrator_error | at most 1 % | 0.377 | 0.713 | 0.299 | met |
-| supply_step | at most 0.5 %FS |  | 0.465 to 1.64 | 0.327 to 0.51 | pending, missed |
-| gga_phase_margin | at least 45 deg | 64.8 | 66.9 | 62.1 | met |
-| cmfb_phase_margin | at least 45 deg | 88 | 92.1 | 85.2 | met |
+| dc_tracking_typical | at most 2 %FS | 0.098 |  |  | met |
+| dc_tracking | at most 15 %FS | 0.098 | 7.34 | 5.39 | met |
+| bit_steering (own row) | 0 clocks | 0 | 0 | 0 | met |
+| decision_complementary (own row) | 0 clocks | 0 | 0 | 0 | met |
+| wakeup | at most 20 us | 17.76 | 17.76 | 17.76 | met |
+| powerdown_current | at most 1 uA |  |  | 0.442 | met |
+| supply_current | at most 0.8 mA | 0.480 |  |  | met |
+| integrator_error | at most 1 % | 0.386 | 0.671 | 0.306 | met |
+| integrator_error, drawn si_integrator1 (extracted) | at most 1 % | 0.876 |  |  | met at tt |
+| supply_step (8 samples) | at most 0.5 %FS |  | 0.605 to 1.319 | 0.278 to 0.451 | pending, missed at ss |
+| gga_phase_margin | at least 45 deg | 64.0 | 66.0 | 61.2 | met |
+| cmfb_phase_margin | at least 45 deg | 87.7 | 92.3 | 84.7 | met |
 | reference_startup | at most 4 us | 0.404 | 0.507 | 0.352 | met |
 
-The typical tracking row is missed in this run and stands in signoff/pending. With the top
-bench at ngspice's default truncation tolerance the same cells gave 0.09 %FS at tt, but the
-sequencer's flip-flops then miscount at ff, and the cause of the difference is not found yet.
+The bitstream is right on every clock. The top bench counts the clocks in its tracking windows
+whose recorded bit differs from the decision that the first DAC steered, and those in which y
+and yb were equal. Both counts are rows of the configuration and read zero at every corner. At
+tt the tracking figure agrees with a run at trtol = 1 within 0.05 %FS (doc/failures, the note on
+flip-flops under long time steps).
 
-The SNDR, model agreement and sequencer rows have no bench yet (the real-number model, the
-sequencer's self-checking bench, reset test and OpenROAD flow are not built), so they stand in
-signoff/pending. The first integrator is not drawn, so the integrator and supply-step rows, which
-the specification holds on an extracted layout, are judged on the schematic for now.
+The drawn first integrator passes DRC, LVS and extraction (52,700 to 54,300 um2, about 3 pF of
+wiring) in signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks'
+schematics. The models configuration still simulates its schematic, which stands in the pending
+list. The SNDR, model agreement and sequencer rows have no bench yet.
+
+The crossing runs (`make crossings`, doc/crossings.rst) meet every row except integrator_error
+at ff, 1.62 V, 85 C, which reads 1.069 %.
 
 ![Top run at tt: first integrator state and bitstream mean](doc/plots/top_tracking_tt.png)
 
 The plot is made by `python3 -m si_dsm.plots SAMPLES doc/plots/top_tracking_tt.png` from the
-samples that the top bench writes at tt (top_tran.txt in its run folder).
+samples that the top bench writes at tt (top_tran.txt in its run folder). It was drawn from the
+run of the previous landing and not redrawn.
+
+![Layout of si_integrator1](doc/plots/si_integrator1_layout.png)
 
 Set-up
 ------
@@ -96,22 +107,21 @@ matplotlib, pytest) and prints signoff/pending after the verdict.
 CPU time
 --------
 
-The top bench simulates about 470 clocks of the whole circuit, with about 780 transistors, of
-which some 450 sit in the sequencer's standard cells. In the CI run of this landing it took
-about 33 CPU minutes at tt, 34 at ss and 33 at ff, against the plan's 15. The whole CI
-run took 34 minutes of wall time and 139 CPU minutes on 8 cores, over the 30 minutes
-that CI aims at, because the three top runs alone take that long.
+`make check` prints the CPU time of every bench after the sign-off runs, from the analysis
+time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
+These figures are from single runs of this landing, three or more at once on 8 cores:
 
-Plain ngspice runs of 30 us put about 30 % of the top run's time in clock_phases and about 15 %
-in the sequencer, the rest in the analog blocks. Every clock has some twenty sharp edges (phases,
-comparator latch, flip-flops), each of which pulls the time step down to tens of picoseconds,
-and each step evaluates every device. These would bring it down:
+| Bench | Runs in CI | CPU minutes a run |
+|---|---|---|
+| top | 3 | 15.6 at tt, 17.2 at ss, 16.2 at ff |
+| supply_step | 16 (8 samples at ss and ff) | about 2.6 at tt |
+| integrator | 3, and 3 more on the drawn block | 1.5 to 2.8 |
+| loops | 3 | 0.3 |
+| reference | 3 | 0.2 |
 
-- a phase generator with fewer RC delay stages, or delays that do not need fine steps;
-- the default truncation tolerance, once the sequencer's miscount at ff under it is understood
-  (trtol = 3 adds about half again to the time of the sequencer and phase generator);
-- the two DC inputs as two runs, each from its own wake-up, which halves the wall time of CI
-  but not its CPU time.
+top is still over the plan's 15 CPU minutes. It simulates about 470 clocks of the whole circuit.
+KLU and reltol = 2e-3 each take about a quarter off its time, and the step guides, which keep
+the flip-flops right, cost a little of it back. The phase generator's RC ramps are the next lever.
 
 Layout of the repository
 ------------------------
@@ -122,7 +132,9 @@ Layout of the repository
 | top/si_dsm.spice | top level |
 | rtl/ | wake-up sequencer and its synthesis script |
 | benches/ | ngspice decks run by signoff |
-| si_dsm/ | Python: gate-level netlist writer, DC tracking measurement |
+| si_dsm/ | Python: gate-level netlist writer, DC tracking, loop-bench copies, CPU times |
+| layout/ | Magic script of the drawn si_integrator1, its plot script and layout fault |
+| crossings/ | configuration and script of the crossing runs outside CI, and their results |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | doc/ | design review, datasheet, notes on design failures |
 | tests/ | tests of the Python code |
