@@ -98,9 +98,9 @@ Findings
      - The CPU time of top (about 830 transistors over 470 clocks) was estimated at 6 to 45 CPU
        minutes, so the 15-minute cap could be neither shown to hold nor to fail.
      - open
-     - Measured on the first whole circuit and reported in the README. It is about 33 CPU
-       minutes at each corner, over twice the cap, and the bench allows 90 minutes a run.
-     - top, CPU time at each corner; still open
+     - Measured on the whole circuit and reported in the README. It was about 33 CPU minutes at
+       each corner, and after item 18 it is 15.6 to 17.2.
+     - top, CPU time at each corner; still over the cap and pending
    * - 13
      - Two CMFB pairs sink from the same drain nodes, so the held pair's CMFB keeps its current
        and the common mode becomes a lossless integrator. A 0.1 uA common-mode difference between
@@ -153,6 +153,32 @@ Findings
      - KLU and reltol = 2e-3, each about a quarter less time, against 13 % more for the step
        guides.
      - README, CPU time of each bench from the CI run's logs
+   * - 19
+     - Zero-volt loop probes inside both integrators carried lvs_ignore=short, and xschem's LVS
+       netlist dropped them, so the GGA outputs stayed apart from the sampling switches and the
+       CMFB gate from its sense node.
+     - serious
+     - No probe or ideal element in either cell. The loops bench runs copies of both cells with
+       the probes, written from the netlists by si_dsm.loop_copy, and a test fails while the
+       copies are stale.
+     - loops at every corner; LVS of the drawn si_integrator1
+   * - 20
+     - The integrator, loops and supply-step benches held the outputs with ideal sources at
+       vdd - 0.32 V, where the real comparator input sits at 1.36 to 1.79 V, and steered the
+       DAC away from the real edge.
+     - serious
+     - Each block drives its real next stage, and the bench's DAC moves 2.1 to 2.8 ns after p1
+       falls. The output sources of si_integrator2 take their own low-overdrive bias.
+     - integrator, loops and supply_step at every corner; the margin of si_integrator2's output
+       sources is still under 50 mV and pending
+   * - 21
+     - The CMFB gate floated in the non-overlap gap and stepped the CMFB current by about
+       1.4 uA between phases, and its 1/1 pair gave about 0.4 %FS of offset per sigma.
+     - serious
+     - The gate switches run on the overlapping p1d and p2d, so the gate never floats, and the
+       pair is 3/4.
+     - make integrator-offset (8 samples at tt, outside CI), whose spread stands in the pending
+       list
 
 Checked and holding
 -------------------
