@@ -46,7 +46,7 @@ Results
 
 The figures below come from `signoff sim signoff/si_dsm.toml BENCH --corner C` of this landing
 on the schematics with junction areas and estimated wire loads, except where a row says
-extracted. The CI run of `make check` repeats every row and prints its table. "Pending" rows
+extracted. The CI run of `make check` on this landing gave the same figures for top at every corner, 0.306 to 0.671 % for integrator_error and 0.306 to 0.666 %FS for supply_step over its 16 samples. "Pending" rows
 stand in signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
@@ -59,8 +59,8 @@ stand in signoff/pending with their reason.
 | powerdown_current | at most 1 uA |  |  | 0.442 | met |
 | supply_current | at most 0.8 mA | 0.480 |  |  | met |
 | integrator_error | at most 1 % | 0.386 | 0.671 | 0.306 | met |
-| integrator_error, drawn si_integrator1 (extracted) | at most 1 % | 0.876 |  |  | met at tt |
-| supply_step (8 samples) | at most 0.5 %FS |  | 0.605 to 1.319 | 0.278 to 0.451 | pending, missed at ss |
+| integrator_error, drawn si_integrator1 (extracted, CI run) | at most 1 % | 0.876 | 0.929 | 0.957 | met |
+| supply_step (8 samples, CI run) | at most 0.5 %FS |  | up to 0.666 | 0.306 to 0.666 over both | pending, 5 of 16 missed |
 | gga_phase_margin | at least 45 deg | 64.0 | 66.0 | 61.2 | met |
 | cmfb_phase_margin | at least 45 deg | 87.7 | 92.3 | 84.7 | met |
 | reference_startup | at most 4 us | 0.404 | 0.507 | 0.352 | met |
@@ -109,19 +109,23 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-These figures are from single runs of this landing, three or more at once on 8 cores:
+In the CI run of this landing, on 8 cores with eight runs at once, the whole run took 37 minutes
+of wall time and 172 CPU minutes:
 
-| Bench | Runs in CI | CPU minutes a run |
-|---|---|---|
-| top | 3 | 15.6 at tt, 17.2 at ss, 16.2 at ff |
-| supply_step | 16 (8 samples at ss and ff) | about 2.6 at tt |
-| integrator | 3, and 3 more on the drawn block | 1.5 to 2.8 |
-| loops | 3 | 0.3 |
-| reference | 3 | 0.2 |
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| top | 3 | 88.3 | 31.4 |
+| supply_step | 16 (8 samples at ss and ff) | 61.5 | 5.0 |
+| integrator | 3 | 4.5 | 1.6 |
+| integrator, drawn si_integrator1 | 3 | 8.6 | 2.9 |
+| loops | 3 | 1.2 | 0.5 |
+| reference | 3 | 0.8 | 0.3 |
 
-top is still over the plan's 15 CPU minutes. It simulates about 470 clocks of the whole circuit.
-KLU and reltol = 2e-3 each take about a quarter off its time, and the step guides, which keep
-the flip-flops right, cost a little of it back. The phase generator's RC ramps are the next lever.
+Runs slow down when eight share the machine. Alone or three at once, top took 15.6, 17.2 and
+16.2 CPU minutes at tt, ss and ff. Both are over the plan's 15 minutes a corner and 150 for CI,
+and stand in the pending list. KLU and reltol = 2e-3 each took about a quarter off top, and the
+step guides, which keep the flip-flops right, cost a little of it back. The phase generator's RC
+ramps and the 16 supply-step runs are the next levers.
 
 Layout of the repository
 ------------------------
