@@ -133,7 +133,7 @@ Findings
        in 416 recorded a bit that was not the decision the DACs steered, because the retiming
        flop stored the wrong state under a long time step.
      - serious
-     - Breakpoints every 0.1 ns for 2.5 ns after each rising clock edge in the top bench. The
+     - Breakpoints every 0.25 ns for 2 ns after each rising clock edge in the top bench. The
        tracking script counts the clocks whose recorded bit differs from the steered decision
        and those with y equal to yb, and two rows of the configuration hold both at zero. The
        comparator's set-reset hold keeps y and yb complementary.
