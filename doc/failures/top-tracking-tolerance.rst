@@ -25,8 +25,8 @@ Cause
 Fix
    The top bench places breakpoints every 0.25 ns from 0.2 to 1.95 ns after each rising clock
    edge, from two pulse sources on their own nodes. A first spacing of 0.1 ns put half of all
-   time steps into those 2 ns, and the sequencer runs counted right at 0.25 and 0.5 ns too. They keep the step short only while the flops
-   switch. With them the count and the retiming were right at tt, ss and ff under the default
+   time steps into those 2 ns, and the sequencer runs counted right at 0.25 and 0.5 ns too. The
+   guides keep the step short only while the flops switch. With them the count and the retiming were right at tt, ss and ff under the default
    tolerance, and the tracking script now counts the clocks whose recorded bit differs from the
    steered decision, which must be zero.
 
