@@ -87,7 +87,8 @@ clean:
 # drops the estimated wire loads.
 .PHONY: layout
 
-layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice $(BUILD)/layout/integrator.sp
+layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice $(BUILD)/layout/integrator.sp \
+	$(BUILD)/benches/integrator.sp
 
 $(BUILD)/layout/si_integrator1.gds: layout/si_integrator1.tcl
 	@mkdir -p $(@D)
@@ -98,16 +99,22 @@ $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 	@mkdir -p $(@D)
 	sed -e '/^[Cc]w[0-9]/d' $< > $@
 
-# The integrator bench for the drawn block. Its headroom probes name schematic devices that
-# the extracted netlist numbers afresh, so they go. The blocks around it stay schematics and
-# come in as plain subcircuits, because that configuration lists only the drawn cell.
+# The integrator bench for the drawn block. The headroom probes of si_integrator1 name schematic
+# devices that the extracted netlist numbers afresh, so they go. signoff/si_integrator1.toml
+# lists only the drawn cell, so its copy brings in the other blocks as plain subcircuits.
 DRIVING_CELLS := bias_ref clock_phases current_dac si_integrator2 comparator
 
-$(BUILD)/layout/integrator.sp: benches/integrator.sp $(DRIVING_CELLS:%=$(BUILD)/subckt/%.spice)
+$(BUILD)/benches/integrator.sp: benches/integrator.sp
+	@mkdir -p $(@D)
+	sed -e '/^save @m\.xint1\./d' -e '/^+ @m\.xint1\./d' \
+		-e '/^\* HEADROOM OF SI_INTEGRATOR1/,/^\.endc/{/^\.endc/!d;}' $< > $@
+	@! grep -q 'xint1\.xm' $@ || { echo "$@ still probes si_integrator1's devices"; rm -f $@; exit 1; }
+
+$(BUILD)/layout/integrator.sp: $(BUILD)/benches/integrator.sp $(DRIVING_CELLS:%=$(BUILD)/subckt/%.spice)
 	@mkdir -p $(@D)
 	head -n 1 $< > $@
 	for cell in $(DRIVING_CELLS); do echo ".include \$$ROOT/$(BUILD)/subckt/$$cell.spice" >> $@; done
-	tail -n +2 $< | sed -e '/^+ @m\.xint1\./d' -e '/^\* HEADROOM/,/^\.endc/{/^\.endc/!d;}' >> $@
+	tail -n +2 $< >> $@
 
 # LOOP-GAIN BENCH COPIES
 
@@ -121,13 +128,24 @@ loops-copy: $(BUILD)/xschem/si_integrator1.spice $(BUILD)/xschem/si_integrator2.
 
 # Input offset of si_integrator1 over 8 mismatch samples at tt, one line a sample.
 .PHONY: integrator-offset
-integrator-offset: netlists
+integrator-offset: netlists layout
 	@mkdir -p $(BUILD)/records
 	signoff sim signoff/si_dsm.toml integrator --corner tt --samples 8 -j 2 --out $(BUILD)/records/integrator_offset \
 		> $(BUILD)/records/integrator_offset.log
 	grep -H -E '^(input_offset_pct|transfer_error_pct) =' $(BUILD)/records/integrator_offset/spec/integrator/*/run.log \
 		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_offset.txt
 	cat $(BUILD)/records/integrator_offset.txt
+
+# Headroom of every main device of si_integrator1, on its schematic, at the three corners
+.PHONY: integrator-headroom
+integrator-headroom: netlists layout
+	@mkdir -p $(BUILD)/records
+	signoff sim signoff/si_dsm.toml integrator --schematic --corner tt,ss,ff -j 3 \
+		-D integrator_deck=benches/integrator.sp --out $(BUILD)/records/integrator_headroom \
+		> $(BUILD)/records/integrator_headroom.log
+	grep -H -E '^vds_margin_' $(BUILD)/records/integrator_headroom/spec/integrator/*/run.log \
+		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_headroom.txt
+	cat $(BUILD)/records/integrator_headroom.txt
 
 # CROSSINGS
 # The shortest benches at the corners that cross the specification's ranges, outside CI.
@@ -137,5 +155,5 @@ CROSSING_CORNERS := ss_hot ss_cold_high ff_low ff_cold_high ss_res_low ff_res_hi
 CROSSING_BENCHES := reference loops integrator
 .PHONY: crossings
 
-crossings: netlists
+crossings: netlists layout
 	sh crossings/run.sh $(BUILD)/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"

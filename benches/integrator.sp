@@ -128,7 +128,7 @@ cw_yb yb 0 50f
 .control
 set num_threads=1
 save i(vinp) i(vinn) i(vfbp) i(vfbn) i(vout_p) i(vout_n) i(vdd)
-+ @m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xint1.xmgn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmgn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -144,7 +144,7 @@ save i(vinp) i(vinn) i(vfbp) i(vfbn) i(vout_p) i(vout_n) i(vdd)
 + @m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 0.5n $&t_end uic
 rusage time
@@ -220,7 +220,33 @@ meas tran i_supply avg i(vdd) from=$&t1 to=$&t_end
 let bench_supply_ua = -i_supply*1e6
 echo "bench_supply_ua = $&bench_supply_ua"
 
-* HEADROOM
+* HEADROOM OF THE SECOND OUTPUT SOURCES
+* Vds minus Vdsat of si_integrator2's output sources, which the comparator loads, the least
+* value at the end of every half period of the test clocks, 3 ns before p1 or p2 falls and the
+* comparator latches, so the switching edges do not count.
+let headroom_second_xmop = abs(@m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom_second_xmon = abs(@m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+foreach device second_xmop second_xmon
+  let margin_$device = 10
+  let k = 0
+  repeat 20
+    let t_half = t1 + (k + 1)*period/2 - 3n
+    meas tran margin_{$device}_{$&k} find headroom_$device at=$&t_half
+    let margin_now = margin_{$device}_{$&k}
+    if margin_now < margin_$device
+      let margin_$device = margin_now
+    end
+    let k = k + 1
+  end
+end
+let margin_mv = 1e3*margin_second_xmop
+echo "vds_margin_second_output_source_p_mv = $&margin_mv"
+let margin_mv = 1e3*margin_second_xmon
+echo "vds_margin_second_output_source_n_mv = $&margin_mv"
+
+* HEADROOM OF SI_INTEGRATOR1
+* The extracted netlist numbers its devices afresh, so the Makefile writes the deck that judges
+* the drawn block without this section and its probes.
 * Vds minus Vdsat of each main device, the least value at the end of every half period of the
 * test clocks, 3 ns before p1 or p2 falls and the comparator latches, so the switching edges
 * do not count. The level shifters T_L are diodes, always saturated, and are left out.
@@ -240,9 +266,7 @@ let headroom_xmta = abs(@m.xint1.xmta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi
 let headroom_xmtb = abs(@m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_xmnp = abs(@m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_xmnn = abs(@m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom_second_xmop = abs(@m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_second_xmon = abs(@m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-foreach device xmpp xmpn xmgp xmgn xmap xman xmbp xmbn xmta xmtb xmnp xmnn xmcp xmcn xmop xmon second_xmop second_xmon
+foreach device xmpp xmpn xmgp xmgn xmap xman xmbp xmbn xmta xmtb xmnp xmnn xmcp xmcn xmop xmon
   let margin_$device = 10
   let k = 0
   repeat 20
@@ -287,10 +311,6 @@ let margin_mv = 1e3*margin_xmop
 echo "vds_margin_output_source_p_mv = $&margin_mv"
 let margin_mv = 1e3*margin_xmon
 echo "vds_margin_output_source_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_second_xmop
-echo "vds_margin_second_output_source_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_second_xmon
-echo "vds_margin_second_output_source_n_mv = $&margin_mv"
 .endc
 
 .end

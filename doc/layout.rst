@@ -27,7 +27,8 @@ Each row sits in a tap ring: a substrate ring on vss around the NMOS rows, and a
 n-tap ring on vdd around the PMOS rows. Above each row runs a channel with one metal3 track for
 each net of that row, and every stub lands on its own net's track with a via2. A net that
 reaches more than one channel, and vss, join their tracks on a metal4 spine at the left of the
-rows. The capacitors' top plates drop on metal4 straps to their tracks in the top channel, and
+rows. The four memory gates take the lowest tracks of each channel, and each of their tracks and
+spines has a vss track or spine on both sides. The capacitors' top plates drop on metal4 straps to their tracks in the top channel, and
 their bottom plates are one metal3 sheet tied to the vss spine.
 
 The bias filter resistor is six segments of 185 um in series, each with its own two heads, so
@@ -54,26 +55,29 @@ From the bottom up:
        joined head to head
    * - 1
      - substrate
-     - tails T_2J of pairs A and B and the copy tail, with the level-shifter sinks
+     - filter capacitor MFC
    * - 2
      - substrate
-     - memory pairs A and B and the output copy, with the level shifters
+     - tails T_2J of pairs A and B and the copy tail, with the level-shifter sinks
    * - 3
      - substrate
-     - grounded-gate sinks and cascodes, the CMFB sinks
+     - memory pairs A and B and the output copy, with the level shifters
    * - 4
      - substrate
-     - bias branch, filter capacitor MFC, reset and CMFB switches
+     - grounded-gate sinks and cascodes, the CMFB sinks
    * - 5
-     - n-well
-     - drain-node sources T_P of both legs
+     - substrate
+     - bias branch, reset and CMFB switches with dummies between them
    * - 6
      - n-well
-     - grounded-gate transistors T_G, output sources, pseudo load
+     - drain-node sources T_P of both legs
    * - 7
      - n-well
-     - input and pseudo-load switches, sampling switches and their dummies
+     - grounded-gate transistors T_G, output sources, pseudo load
    * - 8
+     - n-well
+     - sampling switches and their dummies, input and pseudo-load switches
+   * - 9
      - n-well
      - bias replicas, level-shifter sources, PMOS halves of the switches
    * - top
@@ -93,6 +97,8 @@ Matching
   B each have their centroid at the centre of the row.
 - The two amplifier halves are mirrored: in the T_P, T_G, sink and switch rows the N leg is the
   P leg reflected about the row's middle, with source and drain exchanged.
+- In the sampling-switch row, alternate units are reflected, so that neighbouring switches face
+  each other with the same net and no memory gate faces an amplifier output.
 
 Results
 -------
@@ -107,69 +113,59 @@ Results
    * - LVS (Magic and netgen)
      - match
    * - Area
-     - 54,275 um2 (236 um by 230 um)
+     - 62,013 um2 (241 um by 257 um)
    * - Wiring capacitance, C only
-     - 2,979 fF in all. The extracted capacitors touch each memory gate with 262 to 288 fF and each
-       drain node with 169 to 174 fF
+     - 3,359 fF in all. No coupling into a memory gate from a signal net exceeds 3.3 fF
    * - Planted fault (via to the bottom-plate sheet left out)
      - caught by LVS
 
 The integrator bench on the extracted block, driven and loaded by the schematics of
 clock_phases, bias_ref, current_dac, si_integrator2 and the comparator, gives the figures below
-at tt with no mismatch samples. The extracted column is from ``signoff sim
-signoff/si_integrator1.toml integrator --corner tt``, run with the comparator added to that
-configuration's cells (failure note "Layout: integrator bench stops on the comparator"). The
-schematic column is from ``signoff sim signoff/si_dsm.toml integrator --corner tt`` on the same
-schematics, with the estimated wire loads.
+with no mismatch samples. The extracted column is from ``signoff sim signoff/si_dsm.toml
+integrator --corner C``, where si_integrator1 has its layout. The schematic column at tt is the
+same bench with ``--schematic``, which simulates the netlist that the layout is matched against,
+without estimated wire loads. At ss and ff it is the CI run of the schematic with its wire
+loads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt
-     - Extracted
-     - Schematic
+   * - Figure
+     - Extracted, tt
+     - Extracted, ss
+     - Extracted, ff
+     - Schematic, tt
      - Limit
    * - Transfer error
-     - 0.876 %
-     - 0.386 %
+     - 0.498 %
+     - 0.657 %
+     - 0.458 %
+     - 0.365 %
      - at most 1 %
-   * - Gain error
-     - 0.876 %
-     - 0.386 %
-     -
    * - State loss
      - 0.197 %
-     - 0.146 %
+     - 0.260 %
+     - 0.203 %
+     - 0.136 %
      -
    * - Input offset
-     - 0.154 %
+     - 0.028 %
+     - 0.065 %
+     - -0.013 %
      - 0.008 %
      -
-   * - Bench supply current
-     - 476.8 uA
-     - 476.8 uA
-     -
 
-The row is met at tt, but the drawn block has used half of the margin that the schematic
-leaves. Most of the loss is gain error, with a larger input offset than the schematic's. We have
-not yet found which parasitic costs the most. The likely ones are the 170 fF of wiring on each
-drain node, the wider source and drain regions of the short units, which add junction area to
-the drain nodes and switch nodes, and the unequal coupling into the memory gates listed below.
-The ss and ff corners and the mismatch samples have not been run on this drawing. On the
-drawing before this schematic change, the extracted block gave 0.880 % at ss and 0.691 % at ff.
+The first drawing read 0.876 % at tt. Its memory gates picked up a few fF from the amplifier
+outputs and from each other, which the failure note "Layout: memory gates coupled to the
+amplifier outputs" traces and mends. What remains at tt comes mostly from couplings of the
+gates to the drain nodes and the tail nodes, which are the same on both legs.
 
 Open items
 ----------
 
-- The spines take about 45 um at the left of the rows, and the capacitor row and the filter
-  resistor set the width, so a third of the area is empty. Spines only for nets that span rows far apart, and the PMOS
-  rows beside the capacitors, would shrink it.
-- Tracks and spines lie in the order of their net names, so the memory gates run beside
-  each other and beside one leg's nets more than the other's. The extraction gives 17.3 fF
-  from fbp to gan against 0.8 fF from fbn to gap, 10.4 fF from gga_out_n to gbp against
-  0.4 fF from gga_out_p to gbn, and 11.7 fF from cmfb_gate to gan against 0.2 fF to gap.
-  A first try at a net order that sets each memory gate between bias and supply nets made
-  the transfer error worse, not better (failure note "Layout: memory gates between bias
-  nets"), so the name order stays until we know which coupling matters.
-- The bench for the drawn block is the integrator bench less its headroom probes, because those
-  name schematic devices that the extracted netlist numbers afresh.
+- The spines take about 50 um at the left of the rows, and the capacitor row and the filter
+  resistor set the width, so a third of the area is empty. Spines only for nets that span rows
+  far apart, and the PMOS rows beside the capacitors, would shrink it.
+- The bench that judges the drawn block is the integrator bench less the headroom probes of
+  si_integrator1, because those name schematic devices that the extracted netlist numbers
+  afresh. ``make integrator-headroom`` prints them from the schematic.

@@ -82,7 +82,13 @@ set resistor {RF 185 6 0.72 ib ibf}
 # Rows from the bottom. A name takes the next finger of that device, d:NAME draws a
 # dummy of its size with every terminal on the row's bulk, and units after a | are
 # mirrored, source on the right, so the second half of a row is the first reflected.
+# r:NAME reflects that one unit against its half, so that neighbouring units face each
+# other with the same net. A switch whose memory gate faced the next switch's amplifier
+# output coupled the two pairs' gates by a few fF.
+# The filter capacitor MFC has a row of its own. Beside the small switches its 20 um
+# height made their stubs run side by side for 25 um, a few fF from gate to gate.
 set rows {
+    {n {MFC MFC}}
     {n {d:MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA
         MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA d:MTA
         MLNA MLNB MLNC MLNB MLNA}}
@@ -90,17 +96,21 @@ set rows {
         MLA MLC MLB}}
     {n {d:MSP MSP MSP MSP MSP MSP MSP MUP MUP MUP MUP MUP MUP MUP MNP
         | MNN MUN MUN MUN MUN MUN MUN MUN MSN MSN MSN MSN MSN MSN d:MSN}}
-    {n {MIB MIB MFN MRC MRP MCD MGC MGC MGC MGC MRG MRG MRG MRG MKA MKB MXA MXB MRN MFC MFC}}
+    {n {MIB MIB MFN MRC MRP MCD MGC MGC MGC MGC MRG MRG MRG MRG MKA MKB d:MXA MXA d:MXA MXB d:MXA MRN}}
     {p {d:MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP
         | MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN d:MPN}}
     {p {d:MOP MOP MOP MOP MGP MGP MGP MGP MGP MGP MQ MH
         | MQ MGN MGN MGN MGN MGN MGN MON MON MON d:MON}}
-    {p {MDAP MWAP MWAP MWBP MWBP MDBP MIP MIP MIP MIP MIP MIP MIP MJP MJP MJP MJP MJP MJP MJP
-        | MJN MJN MJN MJN MJN MJN MJN MIN MIN MIN MIN MIN MIN MIN MDBN MWBN MWBN MWAN MWAN MDAN}}
-    {p {MPR MGR MCB MGB MGB MGB MLPA MLPB MLPC MLPB MLPA MKPA MKPB MXPA MXPB MRI}}
+    {p {MDAP r:MWAP MWBP r:MWBP MWAP d:MWAP MDBP MIP MIP MIP MIP MIP MIP MIP MJP MJP MJP MJP MJP MJP MJP
+        | MJN MJN MJN MJN MJN MJN MJN MIN MIN MIN MIN MIN MIN MIN MDBN d:MWAN MWAN r:MWBN MWBN r:MWAN MDAN}}
+    {p {MPR MGR MCB MGB MGB MGB MLPA MLPB MLPC MLPB MLPA MKPA MKPB d:MXPA MXPA d:MXPA MXPB d:MXPA MRI}}
 }
 
 set ports {vdd vss inp inn fbp fbn outp outn p1 p1b p2 p2b p1d p1db p2d p2db rst ib}
+
+# Memory gates. Their tracks and spines have a vss shield on each side, because a few fF
+# from a neighbouring wire onto one gate of a pair reads as transfer error.
+set quiet_nets {gap gan gbp gbn}
 
 # PITCHES
 set unit_gap 0.27
@@ -269,17 +279,39 @@ proc channel_nets {terminals} {
 }
 
 proc reserve_channel {r extra} {
-    global channel row_top track span channel_top channel_of track_pitch channel_margin
+    global channel row_top track span channel_top channel_of track_pitch channel_margin quiet_nets shield_tracks
     set nets [channel_nets $channel($r)]
     foreach n $extra {
         if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
     }
-    set ty [expr {$row_top($r) + $channel_margin}]
+
+    # Memory gates take the lowest tracks, so their stubs are the shortest
+    set first {}
+    set rest {}
     foreach n $nets {
+        if {[lsearch -exact $quiet_nets $n] >= 0} { lappend first $n } else { lappend rest $n }
+    }
+    set nets [concat $first $rest]
+
+    set ty [expr {$row_top($r) + $channel_margin}]
+    set shield_tracks($r) {}
+    set shielded 0
+    foreach n $nets {
+        set quiet [expr {[lsearch -exact $quiet_nets $n] >= 0}]
+        if {$quiet && !$shielded} {
+            lappend shield_tracks($r) $ty
+            set ty [expr {$ty + $track_pitch}]
+        }
         set track($r,$n) $ty
         set span($r,$n) {}
         set ty [expr {$ty + $track_pitch}]
         lappend channel_of($n) $r
+        set shielded 0
+        if {$quiet} {
+            lappend shield_tracks($r) $ty
+            set ty [expr {$ty + $track_pitch}]
+            set shielded 1
+        }
     }
     set channel_top($r) [expr {$ty - $track_pitch + $channel_margin}]
 }
@@ -339,6 +371,11 @@ foreach row $rows {
             set mirror 1
             continue
         }
+        set flip $mirror
+        if {[string match r:* $item]} {
+            set flip [expr {!$mirror}]
+            set item [string range $item 2 end]
+        }
         if {[string match d:* $item]} {
             set name [string range $item 2 end]
             lassign $device($name) type w l
@@ -352,7 +389,7 @@ foreach row $rows {
             set x [expr {$x + $type_gap}]
         }
         set last_type $type
-        foreach terminal [draw_unit $type $w $l $x $base $drain $gate $source $mirror] {
+        foreach terminal [draw_unit $type $w $l $x $base $drain $gate $source $flip] {
             lappend channel($r) $terminal
         }
         set content_top [expr {max($content_top, $base + $w + 0.635)}]
@@ -397,11 +434,24 @@ set cap_x2 [expr {$cx - 2.0}]
 # SPINES
 # A net in more than one channel, or a port, joins its tracks on a metal4 spine left of the rows
 set spine_x -1.5
+set shield_spines {}
+set shielded 0
 foreach n [lsort [array names channel_of]] {
     set rs $channel_of($n)
     if {[llength $rs] < 2 && $n ne "vss"} { continue }
+    set quiet [expr {[lsearch -exact $quiet_nets $n] >= 0}]
+    if {$quiet && !$shielded} {
+        lappend shield_spines $spine_x
+        set spine_x [expr {$spine_x - $spine_pitch}]
+    }
     set spine($n) $spine_x
     set spine_x [expr {$spine_x - $spine_pitch}]
+    set shielded 0
+    if {$quiet} {
+        lappend shield_spines $spine_x
+        set spine_x [expr {$spine_x - $spine_pitch}]
+        set shielded 1
+    }
 }
 foreach key [array names span] {
     lassign [split $key ,] r n
@@ -422,6 +472,40 @@ foreach n [array names spine] {
     if {$n eq "vss"} { lappend ys [expr {$cap_y0 + 1.0}] }
     rect m4 [expr {$sx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$sx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
 }
+
+# Shields: metal3 tracks across each channel from the vss spine, and metal4 spines over the
+# height of the memory gates' spines, joined to every shield track that they cross
+set shield_ys {}
+foreach r [array names shield_tracks] {
+    set right 0.0
+    foreach key [array names span $r,*] {
+        foreach x $span($key) { set right [expr {max($right, $x)}] }
+    }
+    foreach yt $shield_tracks($r) {
+        rect m3 [expr {$spine(vss) - 0.3}] [expr {$yt - 0.2}] [expr {$right + 0.3}] [expr {$yt + 0.2}]
+        via via3 $spine(vss) $yt
+        lappend shield_ys $yt
+    }
+}
+set quiet_ys {}
+foreach n $quiet_nets {
+    foreach r $channel_of($n) { lappend quiet_ys $track($r,$n) }
+}
+set quiet_low [tcl::mathfunc::min {*}$quiet_ys]
+set quiet_high [tcl::mathfunc::max {*}$quiet_ys]
+foreach sx $shield_spines {
+    set ys {}
+    foreach yt $shield_ys {
+        if {$yt > $quiet_low - 1.0 && $yt < $quiet_high + 1.0} {
+            via via3 $sx $yt
+            lappend ys $yt
+        }
+    }
+    rect m4 [expr {$sx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$sx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+}
+set vss_low [tcl::mathfunc::min {*}$shield_ys]
+set sx $spine(vss)
+rect m4 [expr {$sx - 0.25}] [expr {$vss_low - 0.25}] [expr {$sx + 0.25}] [expr {$cap_y0 + 1.25}]
 
 # Bottom plates: one metal3 sheet under the four capacitors, tied to the vss spine
 set sx $spine(vss)
