@@ -120,3 +120,81 @@ Bench with the real loads
 
 Run
    supply_step bench at tt without mismatch, and at ss and ff with 8 mismatch samples each.
+
+Cause at ss with mismatch
+   The CI run of the present cells read 0.306 to 0.666 %FS over the 16 samples. We ran the
+   supply_step bench again on the schematic, and it read 0.394 to 0.666 %FS at ss (5 of 8 over
+   0.5) and 0.305 to 0.482 %FS at ff. At ss the worst clock is clock 5 or 14 on six samples,
+   the step back down within p1 with the state at +-2.7 FS. At ff it is clock 7 or 8 on seven
+   samples, the steps within p2.
+
+   We compared a stepped and a quiet plain-ngspice copy of sample 4 at ss device by device. Two
+   paths carry the step into the state.
+
+   - The sampling pair's X jumps by 21 mV at the step up and by 25 mV at the step down, because
+     the GGA sees vgg move ahead of the drain node and drives the memory gates in common mode.
+     At ss the tails run at 0.10 V to 0.14 V of Vds, where T_2J is close to triode and has a
+     large gate-drain capacitance. The X step couples through it into ibf, which moves by
+     -0.27 mV and +0.31 mV and follows X back with a time constant near 100 ns. At the end of
+     the phase ibf is still 0.12 mV high, and every tail runs about 0.45 % high. The held pair
+     and the output copy then deliver a differential current that is off in proportion to the
+     state, 0.3 %FS to 0.5 %FS at 2.7 FS.
+   - The DAC takes ib_dac straight from bias_ref, whose output is still 0.15 % to 0.3 % off
+     150 ns after an edge at ss. A step within p2 therefore puts up to 0.33 %FS into the state
+     when pair B samples at the end of the phase. This is the cause of the worst clocks at ff
+     and of the shifts at zero state.
+
+   The X of the two pairs also differs. The DAC takes about 2.9 uA of common-mode current from
+   the drain nodes during p2, so the CMFB sinks run at 3.4 uA in p1 and 2.0 uA in p2 on sample
+   4 at ss, and X of pair B sits 30 mV below X of pair A (0.10 V against 0.135 V).
+
+Attempts at ss
+   All figures are from the plain-ngspice copy of sample 4 at ss (signoff seed 4, schematic),
+   whose unchanged deck reproduces the signoff figure of 0.666 %FS exactly. Lines marked ideal
+   hold a bias line or a node at its value from before the first step with an ideal source or
+   capacitor. They locate the cause and are not design candidates.
+
+   ====================================================================  =========  =====
+   Change                                                                Worst      Clock
+   ====================================================================  =========  =====
+   None                                                                  0.666 %FS  5
+   DAC bias lines ideal                                                  0.502 %FS  5
+   DAC and si_integrator1 bias lines ideal                               0.535 %FS  5
+   DAC bias ideal, vgg of si_integrator1 held against vss (ideal)        0.986 %FS  14
+   DAC bias ideal, T_N (MNP, MNN) W/L 3/4 to 3/8                         0.685 %FS  5
+   DAC bias ideal, T_P replica MPR W 6.05 to 5.5                         0.525 %FS  5
+   DAC bias ideal, 100 pF more on ibf (ideal)                            0.214 %FS  5
+   DAC bias ideal, 20 pF more on ibf (ideal)                             0.284 %FS  5
+   RC filter of 300 kOhm and 3.3 pF on the MS gate of current_dac        1.157 %FS  14
+   ====================================================================  =========  =====
+
+   - With vgg held, the drain nodes stop following vdd, but T_P, the replica and the output copy
+     then see the whole step across their own Vds, and the figure grows. A vgg referenced to vss
+     needs the T_P replica and the second integrator's input to follow, so we did not pursue it.
+   - The longer T_N raises X of pair A by 27 mV and of pair B by 13 mV, but slows the CMFB loop,
+     and the figure grows. The narrower MPR gives the CMFB 5 uA more and raises both X by about
+     25 mV, which still leaves the tails near triode, and the figure does not move.
+   - The DAC filter takes bias_ref's start-up charge through its resistor. The DAC current is
+     still 24 % low at 4.5 us, when the bench makes its first step, and 7 % low at 6 us, so that
+     run does not measure the filter. A DAC filter needs a bypass while the bias starts, and current_dac has no reset
+     input.
+   - Capacitance on ibf works in proportion. 20 pF is six more MFC devices of W/L 20/20.
+
+   We then drew MFC as eight devices of W/L 20/20 instead of two, with the real bias lines, and
+   ran the bench itself at ss. It read 0.402 to 0.642 %FS over the 8 samples, with 2 over 0.5
+   (samples 6 and 8, both in clock 14), against 0.394 to 0.666 %FS and 5 over before. The DAC
+   path is untouched by it and sets the worst clock on samples 3, 4 and 7. The schematic keeps
+   two MFC devices, because the change adds 2400 um2 to the drawn cell and does not meet the row
+   alone.
+
+Next step at ss
+   A fix needs both paths. For the tails, more capacitance on ibf, or a cascode on T_2J, which
+   takes the X step off ibf and also brings the tails out of triode at ss. For the DAC, a
+   filter on its bias line with a bypass while the bias starts, which needs a start signal in
+   current_dac, or a bias_ref whose outputs settle within 100 ns.
+
+Run
+   supply_step bench at ss and ff, 8 mismatch samples each, on the schematic. Plain ngspice
+   copies of the ss sample 4 deck, stepped and quiet in separate runs with the int1 nodes, bias
+   lines and device currents written out, compared at the end of every phase and every P/16
+   around the steps.
