@@ -176,8 +176,8 @@ Attempts at ss
      25 mV, which still leaves the tails near triode, and the figure does not move.
    - The DAC filter takes bias_ref's start-up charge through its resistor. The DAC current is
      still 24 % low at 4.5 us, when the bench makes its first step, and 7 % low at 6 us, so that
-     run does not measure the filter. A DAC filter needs a bypass while the bias starts, and current_dac has no reset
-     input.
+     run does not measure the filter. A DAC filter needs a bypass while the bias starts, and
+     current_dac has no reset input.
    - Capacitance on ibf works in proportion. 20 pF is six more MFC devices of W/L 20/20.
 
    We then drew MFC as eight devices of W/L 20/20 instead of two, with the real bias lines, and
