@@ -61,7 +61,7 @@ rguide2 guide2 0 1k
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) v(xdut.y) v(xdut.yb) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) v(xdut.y) v(xdut.yb) @m.xdut.xint2.xmip.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xmjp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xmin.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xmjn.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v1p) v(xdut.v1n) v(xdut.fb2p) v(xdut.fb2n) v(xdut.xint2.q) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n $&t_end
 rusage time
 
@@ -82,10 +82,29 @@ echo "pd_current_ua = $&pd_current_ua"
 echo "supply_current_ma = $&supply_current_ma"
 
 * SAMPLES FOR THE TRACKING SCRIPT
-linearize v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
+linearize v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint2.xmip.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xmjp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xmin.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xint2.xmjn.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v1p) v(xdut.v1n) v(xdut.fb2p) v(xdut.fb2n) v(xdut.xint2.q) v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* FIRST INTEGRATOR STATE
+* The drawn si_integrator1 has no device names of its own, so its state is read from its output
+* copy, half the held pair's current, where it enters si_integrator2 through the input switch
+* that is on. ngspice gives a PMOS id without its sign, so each switch takes the sign of the
+* voltage across it.
+let switch_ip = @m.xdut.xint2.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
+let switch_jp = @m.xdut.xint2.xmjp.msky130_fd_pr__pfet_01v8_lvt[id]
+let switch_in = @m.xdut.xint2.xmin.msky130_fd_pr__pfet_01v8_lvt[id]
+let switch_jn = @m.xdut.xint2.xmjn.msky130_fd_pr__pfet_01v8_lvt[id]
+let across_ip = v(xdut.fb2p) - v(xdut.v1p)
+let across_jp = v(xdut.xint2.q) - v(xdut.v1p)
+let across_in = v(xdut.fb2n) - v(xdut.v1n)
+let across_jn = v(xdut.xint2.q) - v(xdut.v1n)
+let copy_p = ((across_ip gt 0) - (across_ip lt 0))*abs(switch_ip) + ((across_jp gt 0) - (across_jp lt 0))*abs(switch_jp)
+let copy_n = ((across_in gt 0) - (across_in lt 0))*abs(switch_in) + ((across_jn gt 0) - (across_jn lt 0))*abs(switch_jn)
+let state_p = 2*copy_p
+let state_n = 2*copy_n
+
 set wr_singlescale
 set wr_vecnames
-wrdata top_tran.txt v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata top_tran.txt v(clk) v(bitstream) v(ready) v(mark) state_p state_n v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xmon.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 
 .end

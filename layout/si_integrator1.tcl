@@ -5,7 +5,7 @@
 set devices {
     MIB    nfet     3     2     2      ib          ib         vss
     MFN    nfetlvt  0.42  0.15  1      ib          rst        ibf
-    MFC    nfet     20    20    2      vss         ibf        vss
+    MFC    nfet     20    20    8      vss         ibf        vss
     MRC    nfetlvt  5     0.5   1      vbp         ib         rs
     MRP    nfet     3     2     1      rs          ibf        vss
     MCD    nfet     1     4     1      vcn         vcn        vss
@@ -88,7 +88,7 @@ set resistor {RF 185 6 0.72 ib ibf}
 # The filter capacitor MFC has a row of its own. Beside the small switches its 20 um
 # height made their stubs run side by side for 25 um, a few fF from gate to gate.
 set rows {
-    {n {MFC MFC}}
+    {n {MFC MFC MFC MFC MFC MFC MFC MFC}}
     {n {d:MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA
         MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA d:MTA
         MLNA MLNB MLNC MLNB MLNA}}

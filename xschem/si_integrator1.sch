@@ -17,12 +17,12 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=rst}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=ibf}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
 T {W/L 0.42/0.15: shorts the filter during rst so the bias settles within the reset. NMOS only, because a PMOS well would couple vdd in} 480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MFC W=20 L=20 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MFC W=20 L=20 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=ibf}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
-T {W/L 20/20 x2: MOS filter capacitor, about 7 pF, with RF gives a time constant near 10 us} 980 50 0 0 0.2 0.2 {}
+T {W/L 20/20 x8: MOS filter capacitor, about 28 pF, so that the tail steps of a supply edge move ibf little. With RF about 40 us} 980 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MRC W=5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=ib}
@@ -449,7 +449,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1500 5300 0 0 {name=RF6 L=185 model=res_hi
 C {devices/lab_pin.sym} 1500 5270 0 1 {name=lrf6a lab=rf5}
 C {devices/lab_pin.sym} 1500 5330 0 1 {name=lrf6b lab=ibf}
 C {devices/lab_pin.sym} 1480 5300 0 0 {name=lrf6c lab=vss}
-T {L 185 x6 in series, about 1.1 MOhm at tt: filter resistor, with MFC about 10 us. res_high_po, because res_xhigh_po loses its temperature coefficient in ngspice} -20 5370 0 0 0.2 0.2 {}
+T {L 185 x6 in series, about 1.1 MOhm at tt: filter resistor, with MFC about 40 us. res_high_po, because res_xhigh_po loses its temperature coefficient in ngspice} -20 5370 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 6140 0 0 0.6 0.6 {}
 T {5 fF estimated wire load on every internal net, dropped from the LVS netlist} -40 6200 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 6300 0 0 {name=Cw1 m=1 value=5f lvs_ignore=open}
