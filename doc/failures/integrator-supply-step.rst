@@ -198,3 +198,48 @@ Run
    copies of the ss sample 4 deck, stepped and quiet in separate runs with the int1 nodes, bias
    lines and device currents written out, compared at the end of every phase and every P/16
    around the steps.
+
+DAC bias filter
+   We gave current_dac a filter like that of si_integrator1 and a reset input for its bypass.
+   MS and MBN took their gates from ibf, with RF (six res_high_po_0p35 of L 185 in series,
+   about 1.1 MOhm) from the diode line ib, MFC (nfet_01v8_lvt W/L 20/20 x4, about 14 pF) on
+   ibf, and MFN (nfet_01v8_lvt W/L 0.42/0.15) across RF on rst. The rst port went to int_reset
+   in top and to the reset net of every bench. si_integrator1 was extracted, with MFC x8.
+
+   ===================================================  ================  =================
+   Run                                                  Worst             Over 0.5 %FS
+   ===================================================  ================  =================
+   supply_step, ss, 8 samples, no DAC filter            0.480 to 0.713 %  6 of 8
+   supply_step, ss, 8 samples, DAC filter               0.368 to 1.535 %  6 of 8
+   ===================================================  ================  =================
+
+   The filter works as a filter. A step moves ibf by 30 uV to 40 uV, which is 0.02 % of the
+   DAC current, and the clocks after the steps within p2 at +2.7 FS fell from about 0.3 %FS to
+   below 0.1 %FS on most samples. Samples 4 and 5 read 0.53 and 0.37 %FS. Samples 1 and 6 read
+   1.39 and 1.54 %FS, in the clocks after the steps within p2 at -2.7 FS.
+
+   The DAC bias does not settle within the reset. MFC on ib takes the start-up current of
+   bias_ref, which charges 14 pF to 0.72 V at 3.25 uA in about 3 us. In the reference bench at
+   ss the DAC level is zero 0.9 us after bias_en, 1.4 % low at 3.3 us and still 0.9 % low after
+   release, where the unfiltered DAC is at 5.474 uA from 0.9 us on. In a plain copy of
+   supply_step sample 1 at ss, ibf still rises by 0.2 mV a clock through all 25 test clocks,
+   so the DAC current drifts by about 1 % over the record.
+
+   The same copy, run without the hs compatibility mode that the bench runs in, read 0.350 %FS
+   against 1.389 %FS. The figure with the filter therefore depends on the simulator's handling
+   of the slow node as much as on the circuit, and we did not adopt the filter.
+
+   We did not run the filter at ff, nor the integrator, reference at tt and ff, or loops
+   benches, with the filter.
+
+Next step for the DAC
+   The filter capacitor must not load the diode during start-up. A smaller MFC, near 2 pF, with a
+   longer RF keeps the filter time and lets the bias slew in under 0.5 us. Any figure should come
+   from the bench's own run, in its compatibility mode.
+
+Run
+   supply_step bench at ss with 8 mismatch samples, extracted si_integrator1, schematic
+   current_dac, with and without the filter (signoff sim signoff/si_dsm.toml supply_step
+   --corner ss --samples 8 -j 3). Reference bench at tt, ss and ff with the filter. Plain
+   ngspice copies of the ss reference deck with and without the filter and of supply_step
+   sample 1 with ibf written out.
