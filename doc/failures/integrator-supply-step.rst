@@ -220,7 +220,7 @@ DAC bias filter
 
    The DAC bias does not settle within the reset. MFC on ib takes the start-up current of
    bias_ref, which charges 14 pF to 0.72 V at 3.25 uA in about 3 us. In the reference bench at
-   ss the DAC level is zero 0.9 us after bias_en, 1.4 % low at 3.3 us and still 0.9 % low after
+   ss the DAC level is zero 0.9 us after bias_en, 1.5 % low at 3.75 us and still 0.9 % low after
    release, where the unfiltered DAC is at 5.474 uA from 0.9 us on. In a plain copy of
    supply_step sample 1 at ss, ibf still rises by 0.2 mV a clock through all 25 test clocks,
    so the DAC current drifts by about 1 % over the record.
