@@ -55,7 +55,7 @@ From the bottom up:
        joined head to head
    * - 1
      - substrate
-     - filter capacitor MFC
+     - filter capacitor MFC, eight devices of W/L 20/20
    * - 2
      - substrate
      - tails T_2J of pairs A and B and the copy tail, with the level-shifter sinks
@@ -115,17 +115,16 @@ Results
    * - Area
      - 62,013 um2 (241 um by 257 um)
    * - Wiring capacitance, C only
-     - 3,359 fF in all. No coupling into a memory gate from a signal net exceeds 3.3 fF
+     - 3,434 fF in all. No coupling into a memory gate from a signal net exceeds 3.3 fF
    * - Planted fault (via to the bottom-plate sheet left out)
      - caught by LVS
 
 The integrator bench on the extracted block, driven and loaded by the schematics of
 clock_phases, bias_ref, current_dac, si_integrator2 and the comparator, gives the figures below
 with no mismatch samples. The extracted column is from ``signoff sim signoff/si_dsm.toml
-integrator --corner C``, where si_integrator1 has its layout. The schematic column at tt is the
-same bench with ``--schematic``, which simulates the netlist that the layout is matched against,
-without estimated wire loads. At ss and ff it is the CI run of the schematic with its wire
-loads.
+integrator --corner tt,ss,ff``, where si_integrator1 has its layout. The schematic column is the
+same bench at tt with ``--schematic``, which simulates the netlist that the layout is matched
+against, without estimated wire loads. It was run with two MFC devices, before the change below.
 
 .. list-table::
    :header-rows: 1
@@ -137,28 +136,30 @@ loads.
      - Schematic, tt
      - Limit
    * - Transfer error
-     - 0.498 %
-     - 0.657 %
-     - 0.458 %
+     - 0.548 %
+     - 0.773 %
+     - 0.546 %
      - 0.365 %
      - at most 1 %
    * - State loss
-     - 0.197 %
-     - 0.260 %
-     - 0.203 %
+     - 0.214 %
+     - 0.266 %
+     - 0.225 %
      - 0.136 %
      -
    * - Input offset
-     - 0.028 %
-     - 0.065 %
-     - -0.013 %
+     - -0.021 %
+     - -0.002 %
+     - -0.057 %
      - 0.008 %
      -
 
 The first drawing read 0.876 % at tt. Its memory gates picked up a few fF from the amplifier
 outputs and from each other, which the failure note "Layout: memory gates coupled to the
-amplifier outputs" traces and mends. What remains at tt comes mostly from couplings of the
-gates to the drain nodes and the tail nodes, which are the same on both legs.
+amplifier outputs" traces and mends. With two MFC devices the mended drawing read 0.498, 0.657
+and 0.458 %. The eight devices that the supply-step note asks for cost 0.05 to 0.12 % of that.
+What remains at tt comes mostly from couplings of the gates to the drain nodes and the tail
+nodes, which are the same on both legs.
 
 Open items
 ----------

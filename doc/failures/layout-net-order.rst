@@ -62,7 +62,9 @@ Fix
    ==========================================  ======================  ==============
 
    The adopted drawing reads 0.498, 0.657 and 0.458 % at tt, ss and ff, against 0.365,
-   0.671 and 0.306 % on the schematic. What it still loses at tt is mostly couplings from the
+   0.671 and 0.306 % on the schematic. With the filter capacitor MFC grown from two to eight
+   devices for the supply step (integrator supply-step note), it reads 0.548, 0.773 and
+   0.546 %. What it still loses at tt is mostly couplings from the
    gates to fbp, fbn and the tail nodes, which are the same on both legs.
 
 Earlier attempt
