@@ -179,6 +179,26 @@ Findings
        pair is 3/4.
      - make integrator-offset (8 samples at tt, outside CI), whose spread stands in the pending
        list
+   * - 22
+     - The drawn first integrator read 0.876 % of transfer error at tt against 0.386 % on the
+       schematic. The switch row set each amplifier output beside the next switch's memory gate,
+       and tracks and spines in name order set the four gates side by side.
+     - serious
+     - Memory gates shielded by vss on tracks and spines and given the lowest tracks, alternate
+       sampling switches reflected so that neighbours face with the same net, dummies between
+       the reset and CMFB switches, MFC in its own row. The extracted block reads 0.548, 0.773
+       and 0.546 % at tt, ss and ff.
+     - integrator on the extracted block in both configurations; the failure note "Layout:
+       memory gates coupled to the amplifier outputs"
+   * - 23
+     - With si_integrator1 extracted, the top bench could no longer read its state from the held
+       pair's device currents, because extraction numbers the devices afresh.
+     - minor
+     - The top bench reads the state from the output copy where it enters si_integrator2
+       through the input switch that is on, each switch current signed by the voltage across
+       it. On the integrator bench at tt this reads 0.4995 of the held pair's current on every
+       clock.
+     - top (dc_tracking_typical, dc_tracking)
 
 Checked and holding
 -------------------
