@@ -44,46 +44,54 @@ Block diagram
 Results
 -------
 
-The figures below come from `signoff sim signoff/si_dsm.toml BENCH --corner C` of this landing
-on the schematics with junction areas and estimated wire loads, except where a row says
-extracted. The CI run of `make check` on this landing gave the same figures for top at every corner, 0.306 to 0.671 % for integrator_error and 0.306 to 0.666 %FS for supply_step over its 16 samples. "Pending" rows
-stand in signoff/pending with their reason.
+Every bench that holds si_integrator1 simulates its extracted layout; the other blocks are
+schematics with junction areas and estimated wire loads. The figures below come from `signoff sim
+signoff/si_dsm.toml BENCH --corner C` on the cells of this landing, with two to eight runs
+sharing the machine. "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dc_tracking_typical | at most 2 %FS | 0.098 |  |  | met |
-| dc_tracking | at most 15 %FS | 0.098 | 7.34 | 5.39 | met |
+| dc_tracking_typical | at most 2 %FS | 0.233 |  |  | met |
+| dc_tracking | at most 15 %FS | 0.233 | 6.94 | 5.45 | met |
 | bit_steering (own row) | 0 clocks | 0 | 0 | 0 | met |
 | decision_complementary (own row) | 0 clocks | 0 | 0 | 0 | met |
 | wakeup | at most 20 us | 17.76 | 17.76 | 17.76 | met |
-| powerdown_current | at most 1 uA |  |  | 0.442 | met |
-| supply_current | at most 0.8 mA | 0.480 |  |  | met |
-| integrator_error | at most 1 % | 0.386 | 0.671 | 0.306 | met |
-| integrator_error, drawn si_integrator1 (extracted, CI run) | at most 1 % | 0.876 | 0.929 | 0.957 | met |
-| supply_step (8 samples, CI run) | at most 0.5 %FS |  | up to 0.666 | 0.306 to 0.666 over both | pending, 5 of 16 missed |
+| powerdown_current | at most 1 uA |  |  | 0.651 | met |
+| supply_current | at most 0.8 mA | 0.481 |  |  | met |
+| integrator_error (extracted) | at most 1 % | 0.548 | 0.773 | 0.546 | met |
+| supply_step (extracted, 8 samples) | at most 0.5 %FS |  | 0.480 to 0.713 | from CI | pending, 6 of 8 missed at ss |
 | gga_phase_margin | at least 45 deg | 64.0 | 66.0 | 61.2 | met |
-| cmfb_phase_margin | at least 45 deg | 87.7 | 92.3 | 84.7 | met |
+| cmfb_phase_margin | at least 45 deg | 86.1 | 91.0 | 83.5 | met |
 | reference_startup | at most 4 us | 0.404 | 0.507 | 0.352 | met |
 
 The bitstream is right on every clock. The top bench counts the clocks in its tracking windows
 whose recorded bit differs from the decision that the first DAC steered, and those in which y
-and yb were equal. Both counts are rows of the configuration and read zero at every corner. At
-tt the tracking figure agrees with a run at trtol = 1 within 0.05 %FS (doc/failures, the note on
-flip-flops under long time steps).
+and yb were equal. Both counts are rows of the configuration and read zero at every corner. On
+the schematic at tt the tracking figure agreed with a run at trtol = 1 within 0.05 %FS (note on
+flip-flops under long time steps). That comparison has not been repeated with the extracted
+block. The tracking error at ss and ff is mostly the DAC's full-scale current, which follows the
+untrimmed reference by -16 % and +16 %.
 
-The drawn first integrator passes DRC, LVS and extraction (52,700 to 54,300 um2, about 3 pF of
-wiring) in signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks'
-schematics. The models configuration still simulates its schematic, which stands in the pending
+Because the extracted netlist names its devices afresh, the top bench reads the first
+integrator's state from its output copy, where it enters si_integrator2 (design review, row 23).
+
+The drawn first integrator passes DRC, LVS and extraction (62,000 um2, 3.4 pF of wiring) in
+signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks' schematics,
+and signoff/si_dsm.toml gives it its layout. Its memory gates are shielded, and the switch row
+faces neighbours with the same net (doc/layout.rst). Over 8 mismatch samples at tt it reads 0.76
+to 3.27 % transfer error (`make integrator-offset`, outside CI), which stands in the pending
 list. The SNDR, model agreement and sequencer rows have no bench yet.
 
-The crossing runs (`make crossings`, doc/crossings.rst) meet every row except integrator_error
-at ff, 1.62 V, 85 C, which reads 1.069 %.
+The crossing runs (`make crossings`, doc/crossings.rst) met every row on the schematic except
+integrator_error at ff, 1.62 V, 85 C, which read 1.069 %. The extracted block reads 1.278 % there
+and 0.851 % at ss, 1.62 V, 85 C (signoff sim on crossings/si_dsm.toml). The whole crossing set
+has not been rerun on it.
 
 ![Top run at tt: first integrator state and bitstream mean](doc/plots/top_tracking_tt.png)
 
 The plot is made by `python3 -m si_dsm.plots SAMPLES doc/plots/top_tracking_tt.png` from the
 samples that the top bench writes at tt (top_tran.txt in its run folder). It was drawn from the
-run of the previous landing and not redrawn.
+run of an earlier landing on the schematic and not redrawn.
 
 ![Layout of si_integrator1](doc/plots/si_integrator1_layout.png)
 
