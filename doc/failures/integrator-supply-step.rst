@@ -199,6 +199,21 @@ Run
    lines and device currents written out, compared at the end of every phase and every P/16
    around the steps.
 
+Filter capacitor on the drawn block
+   Once si_integrator1 was judged extracted, we ran the bench at ss with both sizes of MFC,
+   drawn and extracted, every other cell unchanged.
+
+   ===================================================  ================  =================
+   Run                                                  Worst             Over 0.5 %FS
+   ===================================================  ================  =================
+   supply_step, ss, 8 samples, MFC x2, extracted        0.576 to 2.060 %  8 of 8
+   supply_step, ss, 8 samples, MFC x8, extracted        0.480 to 0.713 %  6 of 8
+   ===================================================  ================  =================
+
+   The drawn block takes more of the step into ibf than the schematic, and MFC x8 takes most of
+   it out again. We kept eight devices. They cost 0.05 % to 0.12 % of transfer error (layout
+   note on the memory gates) and raise the power-down current at ff from 0.44 uA to 0.65 uA.
+
 DAC bias filter
    We gave current_dac a filter like that of si_integrator1 and a reset input for its bypass.
    MS and MBN took their gates from ibf, with RF (six res_high_po_0p35 of L 185 in series,
