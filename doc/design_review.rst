@@ -194,10 +194,12 @@ Findings
      - With si_integrator1 extracted, the top bench could no longer read its state from the held
        pair's device currents, because extraction numbers the devices afresh.
      - minor
-     - The top bench reads the state from the output copy where it enters si_integrator2
-       through the input switch that is on, each switch current signed by the voltage across
-       it. On the integrator bench at tt this reads 0.4995 of the held pair's current on every
-       clock.
+     - The top bench holds replicas of the pair's two devices outside the macro, driven through
+       unity buffers from the pair's gate, source and drain nodes, and reads their drain
+       currents. On the integrator bench at tt, with the top bench's tolerances, they agree with
+       the pair's own currents within 2 nA at every reading. A first reading through the input
+       switches of si_integrator2 scattered by about 0.5 FS, because a triode switch's current
+       rests on a few mV across it, and read 0.672 %FS in CI.
      - top (dc_tracking_typical, dc_tracking)
 
 Checked and holding

@@ -73,7 +73,8 @@ block. The tracking error at ss and ff is mostly the DAC's full-scale current, w
 untrimmed reference by -16 % and +16 %.
 
 Because the extracted netlist names its devices afresh, the top bench reads the first
-integrator's state from its output copy, where it enters si_integrator2 (design review, row 23).
+integrator's state from replicas of its held pair outside the macro, driven from the pair's
+nodes (design review, row 23).
 
 The drawn first integrator passes DRC, LVS and extraction (62,000 um2, 3.4 pF of wiring) in
 signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks' schematics,
