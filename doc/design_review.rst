@@ -193,13 +193,17 @@ Findings
    * - 23
      - With si_integrator1 extracted, the top bench could no longer read its state from the held
        pair's device currents, because extraction numbers the devices afresh.
-     - minor
-     - The top bench holds replicas of the pair's two devices outside the macro, driven through
-       unity buffers from the pair's gate, source and drain nodes, and reads their drain
-       currents. On the integrator bench at tt, with the top bench's tolerances, they agree with
-       the pair's own currents within 2 nA at every reading. A first reading through the input
-       switches of si_integrator2 scattered by about 0.5 FS, because a triode switch's current
-       rests on a few mV across it, and read 0.672 %FS in CI.
+     - serious
+     - The top bench reads the state from the output copy where it enters si_integrator2
+       through the input switch that is on, each switch current signed by the voltage across
+       it. On the integrator bench at tt, at default tolerances, this reads 0.4995 of the held
+       pair's current on every clock. Under the top bench's reltol of 2e-3 the reading scatters
+       by about 0.5 FS, because a triode switch's current rests on a few mV across it, and
+       dc_tracking_typical reads 0.672 %FS against 0.098 %FS on the schematic. Replicas of the
+       held pair outside the macro, driven from its nodes, matched the pair within 2 nA on the
+       integrator bench, but in CI the top run at tt then stopped on one clock whose DAC
+       currents both read about 1 uA, which the tracking script refuses. Both stand in the
+       pending list.
      - top (dc_tracking_typical, dc_tracking)
 
 Checked and holding

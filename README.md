@@ -45,21 +45,20 @@ Results
 -------
 
 Every bench that holds si_integrator1 simulates its extracted layout; the other blocks are
-schematics with junction areas and estimated wire loads. The figures below come from `signoff sim
-signoff/si_dsm.toml BENCH --corner C` on the cells of this landing, with two to eight runs
-sharing the machine. "Pending" rows stand in signoff/pending with their reason.
+schematics with junction areas and estimated wire loads. The figures below come from the CI run
+of `make check` on this landing. "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dc_tracking_typical | at most 2 %FS | 0.233 |  |  | met |
-| dc_tracking | at most 15 %FS | 0.233 | 6.94 | 5.45 | met |
+| dc_tracking_typical | at most 2 %FS | 0.672 |  |  | met |
+| dc_tracking | at most 15 %FS | 0.672 | 6.94 | 5.45 | met |
 | bit_steering (own row) | 0 clocks | 0 | 0 | 0 | met |
 | decision_complementary (own row) | 0 clocks | 0 | 0 | 0 | met |
 | wakeup | at most 20 us | 17.76 | 17.76 | 17.76 | met |
 | powerdown_current | at most 1 uA |  |  | 0.651 | met |
 | supply_current | at most 0.8 mA | 0.481 |  |  | met |
 | integrator_error (extracted) | at most 1 % | 0.548 | 0.773 | 0.546 | met |
-| supply_step (extracted, 8 samples) | at most 0.5 %FS |  | 0.480 to 0.713 | from CI | pending, 6 of 8 missed at ss |
+| supply_step (extracted, 8 samples) | at most 0.5 %FS |  | 0.479 to 0.713 | 0.343 to 0.484 | pending, 6 of 8 missed at ss |
 | gga_phase_margin | at least 45 deg | 64.0 | 66.0 | 61.2 | met |
 | cmfb_phase_margin | at least 45 deg | 86.1 | 91.0 | 83.5 | met |
 | reference_startup | at most 4 us | 0.404 | 0.507 | 0.352 | met |
@@ -73,8 +72,9 @@ block. The tracking error at ss and ff is mostly the DAC's full-scale current, w
 untrimmed reference by -16 % and +16 %.
 
 Because the extracted netlist names its devices afresh, the top bench reads the first
-integrator's state from replicas of its held pair outside the macro, driven from the pair's
-nodes (design review, row 23).
+integrator's state from its output copy, through the input switches of si_integrator2. Under
+the bench's tolerances that reading scatters by about 0.5 FS, so the tracking figure at tt is
+0.672 %FS in CI against 0.098 %FS on the schematic (design review, row 23, and the pending list).
 
 The drawn first integrator passes DRC, LVS and extraction (62,000 um2, 3.4 pF of wiring) in
 signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks' schematics,
@@ -118,23 +118,23 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-In the CI run of this landing, on 8 cores with eight runs at once, the whole run took 37 minutes
-of wall time and 172 CPU minutes:
+In the CI run of this landing, on 8 cores with up to eight runs at once, the whole run took 25
+minutes of wall time and 146 CPU minutes:
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| top | 3 | 88.3 | 31.4 |
-| supply_step | 16 (8 samples at ss and ff) | 61.5 | 5.0 |
-| integrator | 3 | 4.5 | 1.6 |
-| integrator, drawn si_integrator1 | 3 | 8.6 | 2.9 |
-| loops | 3 | 1.2 | 0.5 |
-| reference | 3 | 0.8 | 0.3 |
+| top | 3 | 58.5 | 19.8 |
+| supply_step | 16 (8 samples at ss and ff) | 67.8 | 4.9 |
+| integrator (extracted si_integrator1) | 3 | 5.9 | 2.1 |
+| integrator, signoff/si_integrator1.toml | 3 | 6.2 | 2.2 |
+| loops | 3 | 0.9 | 0.4 |
+| reference | 3 | 0.6 | 0.2 |
 
-Runs slow down when eight share the machine. Alone or three at once, top took 15.6, 17.2 and
-16.2 CPU minutes at tt, ss and ff. Both are over the plan's 15 minutes a corner and 150 for CI,
-and stand in the pending list. KLU and reltol = 2e-3 each took about a quarter off top, and the
-step guides, which keep the flip-flops right, cost a little of it back. The phase generator's RC
-ramps and the 16 supply-step runs are the next levers.
+Runs slow down when eight share the machine. Top took 19.0, 19.8 and 19.8 CPU minutes at tt, ss
+and ff there, over the plan's 15 minutes a corner, which stands in the pending list. Inverter
+delay chains in clock_phases saved no Newton iterations, and a longer maximum step, wider step
+guides or a looser reltol lost bits at ss (notes on the clock-phase delay chains and the top
+bench's time-step settings).
 
 Layout of the repository
 ------------------------
