@@ -201,9 +201,9 @@ Findings
        by about 0.5 FS, because a triode switch's current rests on a few mV across it, and
        dc_tracking_typical reads 0.672 %FS against 0.098 %FS on the schematic. Replicas of the
        held pair outside the macro, driven from its nodes, matched the pair within 2 nA on the
-       integrator bench, but in CI the top run at tt then stopped on one clock whose DAC
-       currents both read about 1 uA, which the tracking script refuses. Both stand in the
-       pending list.
+       integrator bench, but in CI the top run at tt then stopped: the first DAC's current
+       probes read 0.8 and 0.3 uA at one steer time and 12.2 uA on one side at the next, which
+       the tracking script refuses. Both stand in the pending list.
      - top (dc_tracking_typical, dc_tracking)
 
 Checked and holding
