@@ -118,19 +118,19 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-In the CI run of this landing, on 8 cores with up to eight runs at once, the whole run took 25
-minutes of wall time and 146 CPU minutes:
+In the CI run of this landing, on 8 cores with up to eight runs at once, the whole run took 23
+minutes of wall time and 136 CPU minutes:
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| top | 3 | 58.5 | 19.8 |
-| supply_step | 16 (8 samples at ss and ff) | 67.8 | 4.9 |
-| integrator (extracted si_integrator1) | 3 | 5.9 | 2.1 |
-| integrator, signoff/si_integrator1.toml | 3 | 6.2 | 2.2 |
+| top | 3 | 54.3 | 18.3 |
+| supply_step | 16 (8 samples at ss and ff) | 63.0 | 4.4 |
+| integrator (extracted si_integrator1) | 3 | 6.1 | 2.1 |
+| integrator, signoff/si_integrator1.toml | 3 | 5.5 | 1.9 |
 | loops | 3 | 0.9 | 0.4 |
-| reference | 3 | 0.6 | 0.2 |
+| reference | 3 | 0.5 | 0.2 |
 
-Runs slow down when eight share the machine. Top took 19.0, 19.8 and 19.8 CPU minutes at tt, ss
+Runs slow down when eight share the machine. Top took 18.0, 18.0 and 18.3 CPU minutes at tt, ss
 and ff there, over the plan's 15 minutes a corner, which stands in the pending list. Inverter
 delay chains in clock_phases saved no Newton iterations, and a longer maximum step, wider step
 guides or a looser reltol lost bits at ss (notes on the clock-phase delay chains and the top
