@@ -88,7 +88,8 @@ linearize v(clk) v(bitstream) v(ready) v(mark) @m.xdut.xint2.xmip.msky130_fd_pr_
 * The drawn si_integrator1 has no device names of its own, so its state is read from its output
 * copy, half the held pair's current, where it enters si_integrator2 through the input switch
 * that is on. ngspice gives a PMOS id without its sign, so each switch takes the sign of the
-* voltage across it.
+* voltage across it. A triode switch's current rests on a few mV across it, so under reltol 2e-3
+* this reading scatters by about 0.5 FS, and the tracking figure is that much less exact.
 let switch_ip = @m.xdut.xint2.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
 let switch_jp = @m.xdut.xint2.xmjp.msky130_fd_pr__pfet_01v8_lvt[id]
 let switch_in = @m.xdut.xint2.xmin.msky130_fd_pr__pfet_01v8_lvt[id]
