@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 # CI runs with an empty HOME; xschem and pip need one.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

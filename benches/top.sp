@@ -55,11 +55,11 @@ xload_ready ready 0 0 vload vload ready_out sky130_fd_sc_hd__buf_2
 * The first DAC's current is read on its saturated cascode XMC. Its steering switches are in
 * triode, where the reported current is off by the switch conductance times the Newton voltage
 * tolerance, so the tracking script takes the steered side from their gates, y and yb.
-esense_gbp sense_gbp 0 xdut.xint1.gbp 0 1
-esense_gbn sense_gbn 0 xdut.xint1.gbn 0 1
-esense_xb sense_xb 0 xdut.xint1.xb 0 1
-esense_fbp sense_fbp_source 0 xdut.fb1p 0 1
-esense_fbn sense_fbn_source 0 xdut.fb1n 0 1
+esense_gbp sense_gbp 0 xdut.xcore.xint1.gbp 0 1
+esense_gbn sense_gbn 0 xdut.xcore.xint1.gbn 0 1
+esense_xb sense_xb 0 xdut.xcore.xint1.xb 0 1
+esense_fbp sense_fbp_source 0 xdut.xcore.fb1p 0 1
+esense_fbn sense_fbn_source 0 xdut.xcore.fb1n 0 1
 vsense_bp sense_fbp_source sense_fbp 0
 vsense_bn sense_fbn_source sense_fbn 0
 xsense_bp sense_fbp sense_gbp sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -83,7 +83,7 @@ rguide3 guide3 0 1k
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) i(vsense_bp) i(vsense_bn) v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(clk) v(pd) v(bitstream) v(ready) v(mark) i(vdd) i(vsense_bp) i(vsense_bn) v(xdut.y) v(xdut.yb) @m.xdut.xcore.xdac1.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 10n $&t_end
 rusage time
 
@@ -104,11 +104,11 @@ echo "pd_current_ua = $&pd_current_ua"
 echo "supply_current_ma = $&supply_current_ma"
 
 * SAMPLES FOR THE TRACKING SCRIPT
-linearize v(clk) v(bitstream) v(ready) v(mark) i(vsense_bp) i(vsense_bn) v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+linearize v(clk) v(bitstream) v(ready) v(mark) i(vsense_bp) i(vsense_bn) v(xdut.y) v(xdut.yb) @m.xdut.xcore.xdac1.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 
 set wr_singlescale
 set wr_vecnames
-wrdata top_tran.txt v(clk) v(bitstream) v(ready) v(mark) i(vsense_bp) i(vsense_bn) v(xdut.y) v(xdut.yb) @m.xdut.xdac1.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata top_tran.txt v(clk) v(bitstream) v(ready) v(mark) i(vsense_bp) i(vsense_bn) v(xdut.y) v(xdut.yb) @m.xdut.xcore.xdac1.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 
 .end

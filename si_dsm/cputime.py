@@ -1,4 +1,4 @@
-"""CPU time of each bench, from the ngspice logs of a signoff run."""
+"""CPU time of each bench, from the ngspice logs and command logs of a signoff run."""
 
 import argparse
 import re
@@ -7,6 +7,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+COMMAND = re.compile(r"^command_cpu_seconds = ([0-9.eE+-]+)\s*$")
 
 
 class LogError(Exception):
@@ -31,17 +32,29 @@ def analysis_seconds(log):
     return sum(value for value, following in zip(figures, figures[1:] + [0.0]) if following < value)
 
 
+def command_seconds(log):
+    """The CPU time of a command bench's child processes, which it prints last, or None."""
+    figures = []
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.startswith("command_cpu_seconds"):
+            match = COMMAND.match(line)
+            if not match:
+                raise LogError(f"{log}: cannot read '{line.strip()}'")
+            figures.append(float(match.group(1)))
+    return figures[-1] if figures else None
+
+
 def collect(spec_folder):
     spec_folder = Path(spec_folder)
-    logs = sorted(spec_folder.glob("*/**/run.log"))
+    logs = sorted(list(spec_folder.glob("*/**/run.log")) + list(spec_folder.glob("*/**/command.log")))
     if not logs:
-        raise LogError(f"no run.log under {spec_folder}")
+        raise LogError(f"no run.log or command.log under {spec_folder}")
     benches = defaultdict(lambda: {"runs": 0, "seconds": 0.0, "longest": 0.0, "untimed": 0})
     for log in logs:
         bench = log.relative_to(spec_folder).parts[0]
         entry = benches[bench]
         entry["runs"] += 1
-        seconds = analysis_seconds(log)
+        seconds = analysis_seconds(log) if log.name == "run.log" else command_seconds(log)
         if seconds is None:
             entry["untimed"] += 1
             continue

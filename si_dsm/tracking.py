@@ -75,6 +75,20 @@ def steered_decisions(time, y, y_bar, dac, steer_times, threshold):
     return steered, undecided
 
 
+def last_window(edges, period, end, window):
+    """Index k of the clock edge before the last window of a segment that ends at end: its
+    decisions are those retimed at edges k + 2 to k + window + 1. None where it does not fit."""
+    inside = np.nonzero(edges + period / 2 <= end - 1e-9)[0]
+    if len(inside) == 0 or inside[-1] - window - 1 < 0:
+        return None
+    return int(inside[-1] - window - 1)
+
+
+def corrected_mean(bits, state_start, state_end):
+    """Bitstream mean over a window, corrected by the first integrator's change of state."""
+    return (np.sum(bits) + state_end - state_start) / len(bits)
+
+
 def track(data, window=200, settle=8, state_sign=1.0, full_scale=FULL_SCALE):
     time, clk, bitstream, ready, mark, state_p, state_n, y, y_bar, dac = data.T
     high = np.max(clk)
@@ -94,11 +108,8 @@ def track(data, window=200, settle=8, state_sign=1.0, full_scale=FULL_SCALE):
     results = []
     for start, end, input_ua in segments(time, mark):
         earliest = max(start, t_ready) + settle * period
-        last = np.nonzero(edges + period / 2 <= end - 1e-9)[0]
-        if len(last) == 0:
-            continue
-        k = last[-1] - window - 1
-        if k < 0 or edges[k + 1] < earliest:
+        k = last_window(edges, period, end, window)
+        if k is None or edges[k + 1] < earliest:
             continue
         bit_times = edges[k + 2:k + window + 2] + period / 2
         bits = np.where(np.interp(bit_times, time, bitstream) > threshold, 1.0, -1.0)
@@ -106,7 +117,7 @@ def track(data, window=200, settle=8, state_sign=1.0, full_scale=FULL_SCALE):
         steered, undecided = steered_decisions(time, y, y_bar, dac, steer_times, threshold)
         state_start = np.interp(edges[k + 1] + period / 4, time, state)
         state_end = np.interp(edges[k + window + 1] + period / 4, time, state)
-        estimate = (bits.sum() + state_end - state_start) / window
+        estimate = corrected_mean(bits, state_start, state_end)
         expected = input_ua * 1e-6 / full_scale
         results.append({
             "input_ua": input_ua,

@@ -60,3 +60,31 @@ def test_garbled_time_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert cputime.main([str(tmp_path / "absent")]) == 1
+
+
+def write_command_log(folder, bench, run, text):
+    path = folder / bench / run / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
+
+
+def test_command_bench_time_is_its_last_figure(tmp_path):
+    write_command_log(tmp_path, "model_dc", "tt", "model_error_pct = 0.2\ncommand_cpu_seconds = 120\n")
+    write_command_log(tmp_path, "model_dc", "ss", "command_cpu_seconds = 30\ncommand_cpu_seconds = 300\n")
+    write_log(tmp_path, "top", "tt", 60)
+    benches = cputime.collect(tmp_path)
+    assert benches["model_dc"]["runs"] == 2
+    assert benches["model_dc"]["seconds"] == pytest.approx(420)
+    assert benches["model_dc"]["longest"] == pytest.approx(300)
+    assert benches["top"]["seconds"] == pytest.approx(60)
+
+
+def test_command_bench_without_time_is_untimed(tmp_path):
+    write_command_log(tmp_path, "logic_bench", "tt", "failures = 0\n")
+    assert cputime.collect(tmp_path)["logic_bench"]["untimed"] == 1
+
+
+def test_garbled_command_time_fails(tmp_path):
+    write_command_log(tmp_path, "model_dc", "tt", "command_cpu_seconds = lots\n")
+    assert cputime.main([str(tmp_path)]) == 1
