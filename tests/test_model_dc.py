@@ -91,3 +91,14 @@ def test_truncated_sample_file_fails(tmp_path):
     path.write_text("time clk y yb mark sp sn\n0 0 0 1.8 2.6 0 0\n1e-9 0 0 1.8\n2e-9 0 0 1.8 2.6 0 0\n")
     with pytest.raises(model_dc.ComparisonError):
         model_dc.read_samples(path)
+
+
+def test_plot_needs_both_transistor_results(tmp_path):
+    from si_dsm import model_plots, model_run
+
+    log = tmp_path / "command.log"
+    log.write_text("input +2.600 uA: transistors +0.39783, model +0.39989 of the DAC level\n")
+    with pytest.raises(model_run.ModelRunError):
+        model_plots.transistor_points(log)
+    log.write_text(log.read_text() + "input -2.600 uA: transistors -0.39889, model -0.40011 of the DAC level\n")
+    assert model_plots.transistor_points(log) == [(2.6, 0.39783), (-2.6, -0.39889)]

@@ -250,9 +250,9 @@ def test_plot_of_a_bitstream(tmp_path):
     bits = np.where(rng.random(clocks) < 0.5, 1.0, -1.0)
     path = write_bits(tmp_path / "bits.txt", bits)
     output = tmp_path / "spectrum.png"
-    assert model_plots.main([str(path), str(output)]) == 0
+    assert model_plots.main([str(output), "--bits", str(path)]) == 0
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
     short = write_bits(tmp_path / "short.txt", bits[:100000])
-    assert model_plots.main([str(short), str(tmp_path / "short.png")]) == 1
-    assert model_plots.main([str(tmp_path / "absent.txt"), str(tmp_path / "absent.png")]) == 1
+    assert model_plots.main([str(tmp_path / "short.png"), "--bits", str(short)]) == 1
+    assert model_plots.main([str(tmp_path / "absent.png"), "--bits", str(tmp_path / "absent.txt")]) == 1
