@@ -1,25 +1,21 @@
 """Batch ngspice runs for the benches that simulate from a script."""
 
-import os
+import re
 import subprocess
 from pathlib import Path
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
-set norefvalue
-set numdgt=10
 set ngbehavior=hsa
+set numdgt=10
+set rndseed=1
 """
 
-# Lines that void a run although ngspice may still exit 0
-FATAL = (
-    "error:",
-    "fatal",
-    "simulation(s) aborted",
-    "timestep too small",
-    "no such vector",
-    "unknown subckt",
-    "could not find",
+# Lines of an ngspice log that void the run, although ngspice may still exit 0
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unknown subckt"
+    r"|could not find|singular matrix|transient op",
+    re.IGNORECASE,
 )
 
 
@@ -35,22 +31,21 @@ def write_deck(path, title, includes, body):
 
 
 def run(deck):
-    """Run a deck in its own folder and return the log text. Raises on any failure."""
+    """Run one deck in its own folder and return its standard output. Raises on any failure."""
     deck = Path(deck).resolve()
     folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = deck.with_suffix(".log")
-    environment = dict(os.environ, ROOT=str(Path.cwd().resolve()))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
+    progress = deck.with_suffix(".err")
+    try:
+        with open(log, "w") as out, open(progress, "w") as err:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck} (log {log})")
-    lowered = text.lower()
-    for marker in FATAL:
-        if marker in lowered:
-            line = next(line for line in text.splitlines() if marker in line.lower())
+    for line in text.splitlines() + progress.read_text(errors="replace").splitlines():
+        if FATAL.search(line):
             raise SimulationError(f"{deck.name}: {line.strip()} (log {log})")
     return text
-
