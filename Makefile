@@ -163,3 +163,16 @@ CROSSING_BENCHES := reference loops integrator
 
 crossings: netlists layout
 	sh crossings/run.sh $(BUILD)/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"
+
+# DATASHEET PLOTS
+# Drawn from the run folders of the last whole sign-off run (make check).
+SPEC := $(BUILD)/signoff/si_dsm/spec
+.PHONY: plots
+
+plots:
+	$(PYTHON) -m si_dsm.plots tracking $(SPEC)/top/tt/top_tran.txt doc/plots/top_tracking_tt.png
+	$(PYTHON) -m si_dsm.plots wakeup $(SPEC)/top/tt/top_tran.txt $(SPEC)/top/tt/run.log doc/plots/wakeup_tt.png
+	$(PYTHON) -m si_dsm.plots supply-step $(SPEC) doc/plots/supply_step.png
+	$(PYTHON) -m si_dsm.model_plots doc/plots/model_spectrum_tt.png --bits $(SPEC)/model_sndr/tt/model/model_bits.txt
+	$(PYTHON) -m si_dsm.model_plots doc/plots/dc_transfer_tt.png --directory $(BUILD)/model_plots \
+		--dc $(SPEC)/model_dc/tt/blocks/parameters.txt $(SPEC)/model_dc/tt/command.log

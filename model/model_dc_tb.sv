@@ -6,46 +6,22 @@
 // that its B phase leaves. The first 9 clocks are held in reset, as by the wake-up sequencer.
 module model_dc_tb;
 
-    localparam real PERIOD = 408.163;
-    localparam int  POWER_DOWN_CLOCKS = 3;
-    localparam int  RESET_CLOCKS = 10;
     localparam real SAMPLE_DELAY = 3.0;
 
-    logic clk = 1'b0;
-    logic bias_en = 1'b0;
-    logic int_reset = 1'b1;
-    logic gate_open = 1'b0;
     logic clk_gated;
+    logic running;
     real  input_ua = 0.0;
     logic y;
     real  state1_ua, state2_ua;
 
-    si_dsm_model dut (
-        .clk_gated(clk_gated),
-        .bias_en  (bias_en),
-        .int_reset(int_reset),
+    model_harness harness (
         .input_ua (input_ua),
+        .clk_gated(clk_gated),
+        .running  (running),
         .y        (y),
         .state1_ua(state1_ua),
         .state2_ua(state2_ua)
     );
-
-    // CLOCK AND GATE
-    always #(PERIOD / 2) clk = ~clk;
-
-    always @(clk or bias_en)
-        if (!clk) gate_open = bias_en;
-
-    assign clk_gated = clk & gate_open;
-
-    // WAKE-UP
-    // The sequencer's reset flop is clocked by clk_gated and falls on its tenth rising edge.
-    initial begin
-        repeat (POWER_DOWN_CLOCKS) @(posedge clk);
-        bias_en <= 1'b1;
-        repeat (RESET_CLOCKS) @(posedge clk_gated);
-        int_reset <= 1'b0;
-    end
 
     // RECORD
     string samples_path;

@@ -6,41 +6,26 @@
 // +amplitude_dbfs=X (default -6).
 module model_sndr_tb;
 
-    localparam real PERIOD = 408.163;
     localparam real FULL_SCALE_UA = 6.5;
     localparam real PI = 3.14159265358979323846;
     localparam int  TONE_CYCLES = 857;
     localparam int  TONE_CLOCKS = 8192 * 128;
-    localparam int  POWER_DOWN_CLOCKS = 3;
-    localparam int  RESET_CLOCKS = 10;
     localparam int  LINE_LENGTH = 128;
 
-    logic clk = 1'b0;
-    logic bias_en = 1'b0;
-    logic int_reset = 1'b1;
-    logic gate_open = 1'b0;
     logic clk_gated;
+    logic running;
     real  input_ua = 0.0;
     logic y;
     real  state1_ua, state2_ua;
 
-    si_dsm_model dut (
-        .clk_gated(clk_gated),
-        .bias_en  (bias_en),
-        .int_reset(int_reset),
+    model_harness harness (
         .input_ua (input_ua),
+        .clk_gated(clk_gated),
+        .running  (running),
         .y        (y),
         .state1_ua(state1_ua),
         .state2_ua(state2_ua)
     );
-
-    // CLOCK AND GATE
-    always #(PERIOD / 2) clk = ~clk;
-
-    always @(clk or bias_en)
-        if (!clk) gate_open = bias_en;
-
-    assign clk_gated = clk & gate_open;
 
     // TONE
     real amplitude_ua;
@@ -77,10 +62,7 @@ module model_sndr_tb;
         if (file == 0) $fatal(1, "model_sndr_tb: cannot write '%s'", bits_path);
         $fwrite(file, "clocks %0d\n", clocks);
 
-        repeat (POWER_DOWN_CLOCKS) @(posedge clk);
-        bias_en <= 1'b1;
-        repeat (RESET_CLOCKS) @(posedge clk_gated);
-        int_reset <= 1'b0;
+        wait (running);
         repeat (settle) @(posedge clk_gated);
 
         // The retiming flop takes y on the rising edge, so each bit is the decision of the clock before.

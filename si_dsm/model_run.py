@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "si_dsm_model.sv"
 SNDR_BENCH = ROOT / "model" / "model_sndr_tb.sv"
 DC_BENCH = ROOT / "model" / "model_dc_tb.sv"
+HARNESS = ROOT / "model" / "model_harness.sv"
 
 ERROR_TERMS = ("00", "10", "01", "20", "11", "02", "30", "21", "12", "03")
 PARAMETER_NAMES = (
@@ -97,7 +98,7 @@ def figures(text):
     return result
 
 
-def compile_bench(bench, directory, sources=(MODEL,)):
+def compile_bench(bench, directory, sources=(MODEL, HARNESS)):
     """Compile the model with a bench into directory and return the vvp file."""
     if shutil.which("iverilog") is None:
         raise ModelRunError("iverilog is not installed")
