@@ -3,10 +3,13 @@ si_dsm datasheet
 
 si_dsm is a fully differential, second-order switched-current delta-sigma modulator for SKY130
 at 1.8 V. It converts a differential input current of 6.5 uA full scale into a 1-bit stream at
-2.45 MHz, for a 9.6 kHz band at an oversampling ratio of 128. The loop has two delayed lossless
-integrators with a = 0.5, b = 1 and c = 1. Each integrator is built from the low-voltage SI memory
-cell of Tan and Eriksson, with grounded-gate amplifiers on the memory drains and a level shifter
-under each memory pair.
+2.45 MHz, for a 9.6 kHz band at an oversampling ratio of 128, and serves the receive-strength
+current of a sub-GHz radio and other auxiliary currents. The loop has two delayed lossless
+integrators with a = 0.5, b = 1 and c = 1. Each integrator is built from the low-voltage SI
+memory cell of Tan and Eriksson ("A Low-Voltage Switched-Current Delta-Sigma Modulator",
+Section III), with grounded-gate amplifiers on the memory drains and a level shifter under each
+memory pair. A wake-up sequencer on sky130_fd_sc_hd gates the clock in power-down and raises
+ready once the loop has settled.
 
 Pins
 ----
@@ -40,17 +43,24 @@ Pins
 Operation
 ---------
 
+While the macro converts, the phase generator derives the non-overlapping sampling phases p1
+and p2 and the lagging steering phases p1d and p2d from the gated clock. The comparator latches
+as p1 falls, both DACs steer on p2d, and the bitstream flop takes the decision on the next
+rising edge of clk. A bit of 1 means the second integrator's state was positive when the
+comparator latched. The mean of the bitstream, as +1 and -1, tracks the input in units of the
+DAC level, and the first integrator's end-state change corrects the mean of a short record.
+
 While pd is high the sequencer holds its clock gate closed, bias_ref is off and every current
-source is cut at its gate, so the macro draws only leakage with the clock running. pd must be high
-while vdd ramps, because nothing else sets the sequencer's state at power-up.
+source is cut at its gate, so the macro draws only leakage with the clock running. pd must be
+high while vdd ramps, because nothing else sets the sequencer's state at power-up.
 
 When pd falls, a two-stage synchroniser releases the bias on a rising clock edge and opens the
 clock gate. The integrators and the comparator are held in reset for the first 10 gated clocks
-while the phases run, and ready rises after 32 more. The bitstream is held low until then.
+while the phases run, and ready rises after 32 more. The bitstream is held low until then. pd
+raised again in the middle of the count returns everything to the power-down state at once.
 
-A bit of 1 means the second integrator's state was positive when the comparator latched on the
-fall of p1. The mean of the bitstream, as +1 and -1, tracks the input over 6.5 uA. The first
-integrator's end-state change corrects the mean of a short record.
+The DAC level follows the untrimmed reference, 6.50 uA at tt, 5.47 uA at ss and 7.52 uA at ff,
+so the bitstream mean of a given input current differs by corner.
 
 Conditions
 ----------
@@ -71,66 +81,151 @@ Conditions
    * - Output load
      - one sky130_fd_sc_hd__buf_2 input on each output
 
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
+(1.98 V, 85 C, resistors and capacitors low).
+
 Characteristics
 ---------------
 
-The figures are from the signoff runs named in the README, on the schematics with estimated
-wire loads. No layout has been drawn or extracted yet.
+Every figure comes from the CI run of `.ci/run` on commit aee24a1 named in the README. In the Source column,
+"extracted" means that si_integrator1 is its extracted layout and the other blocks are
+schematics with junction areas and estimated wire loads. "Model" figures come from the
+real-number model, whose parameters are simulated at the same corner on the extracted block.
+"Logic" figures come from Icarus or from the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Specification
+     - Limit
+     - Source
      - tt
      - ss
      - ff
+   * - SNDR at -6 dBFS, 2 kHz (dB)
+     - at least 56, stretch 62
+     - model
+     - 56.39
+     - 58.02
+     - 54.89 (missed)
+   * - Model DC transfer against transistors (%FS)
+     - at most 1
+     - model, extracted
+     - 0.061
+     - 0.227
+     - 0.220
    * - DC tracking error at +-40 % FS (%FS)
      - at most 2 at tt, 15 elsewhere
-     - 3.07
-     - 7.18
-     - 5.42
+     - extracted
+     - 0.235
+     - 7.13
+     - 5.47
+   * - Clocks with a bit unlike the steered decision
+     - 0
+     - extracted
+     - 0
+     - 0
+     - 0
    * - Power-down release to ready (us)
      - at most 20
-     - 17.8
-     - 17.8
-     - 17.8
+     - extracted
+     - 17.76
+     - 17.76
+     - 17.76
    * - Power-down current, clock running (uA)
      - at most 1 at ff
-     - -
-     - -
-     - 0.498
+     - extracted
+     - \-
+     - \-
+     - 0.664
    * - Supply current while converting (mA)
      - at most 0.8 at tt
-     - 0.476
-     - -
-     - -
+     - extracted
+     - 0.481
+     - \-
+     - \-
    * - Integrator transfer error (%)
      - at most 1
-     - 0.377
-     - 0.713
-     - 0.299
-   * - Output shift after a 100 mV supply step (%FS)
-     - at most 0.5 at ss and ff, 8 samples
-     - -
-     - 0.465 to 1.64
-     - 0.327 to 0.51
+     - extracted
+     - 0.548
+     - 0.773
+     - 0.546
+   * - Output shift after a 100 mV supply step, 8 samples (%FS)
+     - at most 0.5 at ss and ff
+     - extracted
+     - \-
+     - 0.480 to 0.713 (missed)
+     - 0.343 to 0.481
    * - Grounded-gate loop phase margin (deg)
      - at least 45
-     - 64.8
-     - 66.9
-     - 62.1
+     - schematic
+     - 64.0
+     - 66.0
+     - 61.2
    * - Common-mode loop phase margin (deg)
      - at least 45, stretch 60
-     - 88
-     - 92.1
-     - 85.2
+     - schematic
+     - 86.1
+     - 91.0
+     - 83.5
    * - Reference start-up (us)
      - at most 4
+     - schematic
      - 0.404
      - 0.507
      - 0.352
+   * - Sequencer bench failures, reset test unknown outputs
+     - 0
+     - logic
+     - 0, 0
+     - \-
+     - \-
+   * - Sequencer routing violations
+     - 0
+     - logic
+     - 0
+     - \-
+     - \-
+   * - Sequencer setup and hold slack, 5 % derate (ns)
+     - at least 0
+     - logic
+     - \-
+     - slow: 19.06, 0.638
+     - fast: 19.69, 0.154
 
-Not measured yet: SNDR (the real-number model is not built), noise, and every figure on an
-extracted layout. The supply-step figure misses its limit at ss and ff, and the tracking error
-at tt misses its 2 %FS limit in this run.
+The sequencer's slack comes from the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners of sky130_fd_sc_hd, which the flow script times itself.
+
+Two rows are not met. The SNDR misses at ff because the sampled noise of the first integrator
+is about twice its budget (note on the model SNDR). The supply step misses at ss on six of eight
+samples (note on the integrator's supply step). The sampled noise is an estimate from .noise,
+not a periodic noise analysis. The first integrator's transfer error over mismatch, 0.76 to
+3.27 % over 8 samples at tt, is not a row of CI.
+
+Curves
+------
+
+.. image:: plots/model_spectrum_tt.png
+   :width: 70%
+
+Spectrum of the model's bitstream at tt with the -6 dBFS tone.
+
+.. image:: plots/dc_transfer_tt.png
+   :width: 70%
+
+DC transfer of the model at tt over +-0.9 FS, with the two transistor points of model_dc.
+
+.. image:: plots/wakeup_tt.png
+   :width: 70%
+
+Release from power-down in the top run at tt: the first integrator's state, ready and the
+bitstream.
+
+.. image:: plots/si_integrator1_layout.png
+   :width: 60%
+
+Layout of si_integrator1.
+
+The plots are drawn by `make plots` (si_dsm/plots.py and si_dsm/model_plots.py), here from
+`signoff sim` runs at tt of the same benches and cells, and the layout by layout/plot_layout.py.
+The supply-step plot of `make plots` is not drawn yet.

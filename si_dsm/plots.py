@@ -94,7 +94,7 @@ def supply_step_plot(spec_folder, output, limit_pct=0.5):
                 shifts.append(float(match.group(3)))
         if len(clocks) != 25:
             raise TrackingError(f"{log} holds {len(clocks)} clocks, expected 25")
-        corner = log.relative_to(bench).parts[0]
+        corner = log.relative_to(bench).parts[0].split("_sample")[0]
         label = None if corner in colors else corner
         colors.setdefault(corner, f"C{len(colors)}")
         axes.plot(clocks, shifts, lw=0.6, marker=".", color=colors[corner], alpha=0.7, label=label)

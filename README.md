@@ -39,7 +39,8 @@ Block diagram
 | comparator | xschem | current quantizer with latch and retiming |
 | clock_phases | xschem | non-overlapping p1 p2 and lagging, overlapping p1d p2d with bars |
 | wake_sequencer | SystemVerilog, sky130_fd_sc_hd | clock gate, bias release, reset, 32-clock count, ready |
-| si_dsm | SPICE | top level, top/si_dsm.spice |
+| si_dsm | SPICE | top level and its analog core si_dsm_core, top/si_dsm.spice |
+| si_dsm_model | SystemVerilog, real numbers | model of the loop, parameters from block simulations |
 
 Results
 -------
@@ -48,20 +49,41 @@ Every bench that holds si_integrator1 simulates its extracted layout; the other 
 schematics with junction areas and estimated wire loads. The figures below come from the CI run
 of `make check` on this landing. "Pending" rows stand in signoff/pending with their reason.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| dc_tracking_typical | at most 2 %FS | 0.235 |  |  | met |
-| dc_tracking | at most 15 %FS | 0.235 | 7.13 | 5.47 | met |
-| bit_steering (own row) | 0 clocks | 0 | 0 | 0 | met |
-| decision_complementary (own row) | 0 clocks | 0 | 0 | 0 | met |
-| wakeup | at most 20 us | 17.76 | 17.76 | 17.76 | met |
-| powerdown_current | at most 1 uA |  |  | 0.664 | met |
-| supply_current | at most 0.8 mA | 0.481 |  |  | met |
-| integrator_error (extracted) | at most 1 % | 0.548 | 0.773 | 0.546 | met |
-| supply_step (extracted, 8 samples) | at most 0.5 %FS |  | 0.480 to 0.713 | 0.343 to 0.481 | pending, 6 of 8 missed at ss |
-| gga_phase_margin | at least 45 deg | 64.0 | 66.0 | 61.2 | met |
-| cmfb_phase_margin | at least 45 deg | 86.1 | 91.0 | 83.5 | met |
-| reference_startup | at most 4 us | 0.404 | 0.507 | 0.352 | met |
+| Row | Limit | Source | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| sndr | at least 56 dB | model | 56.39 | 58.02 | 54.89 | pending, missed at ff |
+| sndr_stretch | at least 62 dB | model | 56.39 | 58.02 | 54.89 | stretch, missed |
+| model_agreement | at most 1 %FS | model, extracted | 0.061 | 0.227 | 0.220 | met |
+| dc_tracking_typical | at most 2 %FS | extracted | 0.235 |  |  | met |
+| dc_tracking | at most 15 %FS | extracted | 0.235 | 7.13 | 5.47 | met |
+| bit_steering (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
+| decision_complementary (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
+| wakeup | at most 20 us | extracted | 17.76 | 17.76 | 17.76 | met |
+| powerdown_current | at most 1 uA | extracted |  |  | 0.664 | met |
+| supply_current | at most 0.8 mA | extracted | 0.481 |  |  | met |
+| integrator_error | at most 1 % | extracted | 0.548 | 0.773 | 0.546 | met |
+| supply_step (8 samples) | at most 0.5 %FS | extracted |  | 0.480 to 0.713 | 0.343 to 0.481 | pending, 6 of 8 missed at ss |
+| gga_phase_margin | at least 45 deg | schematic | 64.0 | 66.0 | 61.2 | met |
+| cmfb_phase_margin | at least 45 deg | schematic | 86.1 | 91.0 | 83.5 | met |
+| reference_startup | at most 4 us | schematic | 0.404 | 0.507 | 0.352 | met |
+| sequencer_bench | 0 failures | logic | 0 |  |  | met |
+| sequencer_reset | 0 unknown outputs | logic | 0 |  |  | met |
+| sequencer_route | 0 violations | logic | 0 |  |  | met |
+| sequencer setup and hold slack, slow | at least 0 ns | logic | 19.06, 0.638 |  |  | met |
+| sequencer setup and hold slack, fast | at least 0 ns | logic | 19.69, 0.154 |  |  | met |
+
+"Extracted" means that si_integrator1 is its extracted layout in the bench. The sequencer's
+figures sit in the tt column because the bench and reset test have no process corner and the
+flow script times its own slow and fast Liberty corners. Three planted faults are caught in CI:
+the level shifter removed (integrator_error), the capacitor-plate via left out (LVS of
+si_integrator1) and a sequencer that counts 31 clocks (sequencer_bench). The fourth, a memory
+capacitor left out, took model_sndr at tt from 56.39 to 41.35 dB in a patched copy run by hand,
+but signoff cannot judge it while sndr misses at ff, so it stands in the pending list.
+
+The model (doc/model.rst) takes the first integrator's error in each sampling phase over
++-3.3 FS, the DAC currents, the comparator offset and an estimate of the sampled noise from
+block simulations at the run's corner. Its SNDR misses at ff because that noise is about twice
+its budget (note on the model SNDR), and without noise it reads 79.9 dB at tt.
 
 The bitstream is right on every clock. The top bench counts the clocks in its tracking windows
 whose recorded bit differs from the decision that the first DAC steered, and those in which y
@@ -81,7 +103,7 @@ signoff/si_integrator1.toml, whose bench drives and loads it with the other bloc
 and signoff/si_dsm.toml gives it its layout. Its memory gates are shielded, and the switch row
 faces neighbours with the same net (doc/layout.rst). Over 8 mismatch samples at tt it reads 0.76
 to 3.27 % transfer error (`make integrator-offset`, outside CI), which stands in the pending
-list. The SNDR, model agreement and sequencer rows have no bench yet.
+list.
 
 The crossing runs (`make crossings`, doc/crossings.rst) on the extracted block met every row
 except integrator_error at ff, 1.62 V, 85 C, which read 1.278 % against 1 % and stands in the
@@ -89,17 +111,21 @@ pending list.
 
 ![Top run at tt: first integrator state and bitstream mean](doc/plots/top_tracking_tt.png)
 
-The plot is made by `python3 -m si_dsm.plots SAMPLES doc/plots/top_tracking_tt.png` from the
-samples that the top bench writes at tt (top_tran.txt in its run folder), here from the tt run
-of a CI run of the present decks with si_integrator1 extracted.
+![Model spectrum at tt](doc/plots/model_spectrum_tt.png)
 
 ![Layout of si_integrator1](doc/plots/si_integrator1_layout.png)
+
+`make plots` draws these and the other plots of the datasheet from the run folders of the last
+`make check` (build/signoff/si_dsm/spec), with si_dsm/plots.py and si_dsm/model_plots.py. The
+committed plots come from the CI run named below. The layout plot is drawn by
+layout/plot_layout.py.
 
 Set-up
 ------
 
 The project needs `signoff`, the sign-off command of this workplace, with xschem, Yosys,
-ngspice and the SKY130 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is
+ngspice, Magic, netgen, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME (default
+/opt/orfs/flow) and the SKY130 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 Two commands do the whole set-up on a fresh machine:
@@ -117,24 +143,30 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-It runs at most four benches at once. In the CI run of this landing, on 8 cores, the whole run
-took 41 minutes of wall time and 153 CPU minutes, by /usr/bin/time over .ci/run:
+It runs at most four benches at once. The CI run of `.ci/run` on commit aee24a1, in a fresh clone
+with an empty HOME on a machine with 8 cores, took 49 minutes of wall time and 171 CPU minutes
+by /usr/bin/time, and its benches took:
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| top | 3 | 63.8 | 22.2 |
-| supply_step | 16 (8 samples at ss and ff) | 66.8 | 4.8 |
-| integrator (extracted si_integrator1) | 3 | 6.4 | 2.3 |
-| integrator, signoff/si_integrator1.toml | 3 | 5.9 | 2.0 |
-| loops | 3 | 0.8 | 0.4 |
-| reference | 3 | 0.7 | 0.3 |
+| supply_step | 16 (8 samples at ss and ff) | 60.1 | 4.1 |
+| top | 3 | 51.9 | 17.9 |
+| model_dc | 3 | 22.0 | 7.4 |
+| model_sndr | 3 | 7.7 | 2.7 |
+| integrator (extracted si_integrator1) | 3 | 5.5 | 2.0 |
+| integrator, signoff/si_integrator1.toml | 3 | 5.5 | 1.9 |
+| logic_flow | 1 | 1.4 | 1.4 |
+| loops | 3 | 0.7 | 0.3 |
+| reference | 3 | 0.5 | 0.2 |
+| logic_bench, logic_reset | 1 each | under 0.1 | |
 
-Top took 20.5, 21.2 and 22.2 CPU minutes at tt, ss and ff, over the plan's 15
-minutes a corner, which stands in the pending list. Its step guides after both clock edges keep
-the kit flip-flops right. Looser tolerances lost clocks, and device bypass moved the supply current by up to 5.8 % (note on the top bench's
-time-step settings). With eight benches at once, supply_step took 70.3 CPU minutes, and 64.1 and
-66.8 in two runs with four. The whole run is over the 150 CPU minutes that CI may take on a 2-core machine,
-which stands in the pending list.
+The rest of the 171 minutes is the planted faults (about 8 minutes) and the builds. The whole
+run and top's 17.9 minutes a corner are over the 150 and 15 CPU minutes aimed at, which stand in
+the pending list.
+
+That CI run ended in SIGNOFF FAIL on one item: signoff cannot judge the memory-capacitor fault
+while the sndr row misses at ff without it. That item now stands in the pending list, and CI was
+not run again after that change.
 
 Layout of the repository
 ------------------------
@@ -142,12 +174,14 @@ Layout of the repository
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
-| top/si_dsm.spice | top level |
-| rtl/ | wake-up sequencer and its synthesis script |
-| benches/ | ngspice decks run by signoff |
-| si_dsm/ | Python: gate-level netlist writer, DC tracking, loop-bench copies, CPU times |
+| top/si_dsm.spice | top level and analog core |
+| rtl/ | wake-up sequencer, its synthesis script, its bench and reset test (rtl/bench) |
+| flow/ | OpenROAD flow script and constraints of the sequencer |
+| model/ | real-number model of the loop and its benches |
+| benches/ | ngspice decks run by signoff, and the model's block decks (benches/model) |
+| si_dsm/ | Python: block characterisation, model runs, decimation and SNDR, DC tracking, gate-level netlist writer, loop-bench copies, CPU times, plots |
 | layout/ | Magic script of the drawn si_integrator1, its plot script and layout fault |
 | crossings/ | configuration and script of the crossing runs outside CI, and their results |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | design review, datasheet, notes on design failures |
-| tests/ | tests of the Python code |
+| doc/ | design review, datasheet, model, layout and crossing notes, notes on design failures |
+| tests/ | tests of the Python code, planted faults and recorded inputs (tests/cases) |
