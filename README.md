@@ -47,7 +47,7 @@ Results
 
 Every bench that holds si_integrator1 simulates its extracted layout; the other blocks are
 schematics with junction areas and estimated wire loads. The figures below come from the CI run
-of `make check` on this landing. "Pending" rows stand in signoff/pending with their reason.
+of `.ci/run` on commit aee24a1 (CPU time, below). "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -117,8 +117,9 @@ pending list.
 
 `make plots` draws these and the other plots of the datasheet from the run folders of the last
 `make check` (build/signoff/si_dsm/spec), with si_dsm/plots.py and si_dsm/model_plots.py. The
-committed plots come from the CI run named below. The layout plot is drawn by
-layout/plot_layout.py.
+committed plots were drawn from `signoff sim` runs at tt of the same benches and cells, made
+before the CI run named below, whose run folders a later partial run emptied. The supply-step
+plot is not drawn yet. The layout plot is drawn by layout/plot_layout.py.
 
 Set-up
 ------
