@@ -5,7 +5,14 @@ export PDK_ROOT FLOW_HOME
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
-PYTHON ?= python3
+# The project's Python packages live in a virtual environment under build/, because a Debian
+# python3 refuses pip installs as externally managed. It sees the system's packages, so a
+# machine that has them installs nothing, and its bin comes first on PATH for the benches'
+# python3 commands.
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+PYTHON_PACKAGES := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQUENCER_PORTS := clk pd y clk_gated bias_en int_reset ready bitstream vdd vss
 
@@ -20,10 +27,15 @@ all: netlists sequencer layout
 
 # SET-UP
 
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+deps: $(PYTHON_PACKAGES)
 	@for tool in xschem yosys ngspice iverilog magic netgen signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+$(PYTHON_PACKAGES):
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # MAIN JOB
 
@@ -73,7 +85,7 @@ $(BUILD)/rtl/typical.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 $(BUILD)/rtl/wake_sequencer.json: rtl/wake_sequencer.sv rtl/synth/kit_cells.sv rtl/synth/wake_sequencer.ys $(BUILD)/rtl/typical.lib
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -s rtl/synth/wake_sequencer.ys
 
-$(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json si_dsm/gate_netlist.py signoff/si_dsm.toml
+$(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.json si_dsm/gate_netlist.py signoff/si_dsm.toml | $(PYTHON_PACKAGES)
 	$(PYTHON) -m si_dsm.gate_netlist $< --top wake_sequencer --ports "$(SEQUENCER_PORTS)" \
 		--kit-spice $(HD)/spice/sky130_fd_sc_hd.spice --liberty $(BUILD)/rtl/typical.lib \
 		--listed-in signoff/si_dsm.toml --output $@ --cells $(BUILD)/rtl/cells.txt
@@ -127,7 +139,7 @@ $(BUILD)/layout/integrator.sp: $(BUILD)/benches/integrator.sp $(DRIVING_CELLS:%=
 # The loops bench runs copies of both integrators with probes in their loops. This rewrites
 # them from the netlists, and the tests fail while they are stale.
 .PHONY: loops-copy
-loops-copy: $(BUILD)/xschem/si_integrator1.spice $(BUILD)/xschem/si_integrator2.spice
+loops-copy: $(BUILD)/xschem/si_integrator1.spice $(BUILD)/xschem/si_integrator2.spice | $(PYTHON_PACKAGES)
 	$(PYTHON) -m si_dsm.loop_copy $^ --deck benches/loops.sp
 
 # RECORDS OUTSIDE CI
@@ -169,7 +181,7 @@ crossings: netlists layout
 SPEC := $(BUILD)/signoff/si_dsm/spec
 .PHONY: plots
 
-plots:
+plots: deps
 	$(PYTHON) -m si_dsm.plots tracking $(SPEC)/top/tt/top_tran.txt doc/plots/top_tracking_tt.png
 	$(PYTHON) -m si_dsm.plots wakeup $(SPEC)/top/tt/top_tran.txt $(SPEC)/top/tt/run.log doc/plots/wakeup_tt.png
 	$(PYTHON) -m si_dsm.plots supply-step $(SPEC) doc/plots/supply_step.png

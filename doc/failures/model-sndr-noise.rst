@@ -20,16 +20,81 @@ Cause
    but the noise is the same fraction lower in the same units: the ff parameter file with both
    DACs set to 6.5 uA reads 54.89 dB as well.
 
-Attempt
-   We scaled the four memory capacitors of si_integrator1 from 44 by 44 um to 62 by 62 um (about
-   8 pF) in copies of the extracted netlists of the tt and ff runs, and characterised them again
-   with si_dsm.blocks. The noise fell to 27 nA at tt, and the model read 58.5 dB at tt and
-   57.5 dB at ff.
+Where the noise comes from
+   A .noise run of the noise deck at tt with the schematic of si_integrator1, with the
+   contribution of each device printed, splits the gate noise of pair A sampling as follows.
+   Pair B sampling splits the same way, and so does ff.
 
-   This is not adopted yet. The larger capacitors lengthen the settling time constant from about
-   15 to 30 ns, and the drawn integrator, its transfer error at ss, the supply step and the loop
-   margins must be run again with them. The row stands in the pending list with its figures.
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Share of the noise power
+        - Current and gm
+      * - GGA sinks MSP, MSN
+        - 36.6 %
+        - 18.5 uA, 254 uA/V
+      * - T_P, MPP and MPN
+        - 19.8 %
+        - 67 uA, 616 uA/V
+      * - Held pair B
+        - 17.0 %
+        - 18.5 uA, 270 uA/V
+      * - Sampling pair A
+        - 17.0 %
+        - 18.5 uA, 270 uA/V
+      * - CMFB sinks MNP, MNN
+        - 5.6 %
+        - 9.8 uA, 56 uA/V
+      * - GGA, MGP and MGN
+        - 3.4 %
+        - 18.5 uA, 209 uA/V
+
+   The density is flat at 33 nV per root Hz up to about 10 MHz and falls off above it, with no
+   peak, so the loop is not ringing. The memory transistors run in moderate inversion (Vdsat
+   113 mV), so their gm is 270 uA/V against the 200 uA/V of the noise budget. The sampled
+   current noise goes as the memory's gm times the sum of the gm on the drain node, over C_mem.
+
+Attempts
+   1. We scaled the four memory capacitors from 44 by 44 um to 62 by 62 um (about 8 pF) in
+      copies of the extracted netlists of the tt and ff runs, and characterised them again with
+      si_dsm.blocks. The noise fell to 27 nA at tt, and the model read 58.5 dB at tt and
+      57.5 dB at ff.
+   2. We drew the 8 pF in the same footprint, with an upper MIM (cap_mim_m3_2) stacked on each
+      lower one. The gate is the shared metal4 plate between vss on metal3 and metal5. DRC,
+      LVS and extraction passed, and the noise fell from 37.6 to 26.8 nA at tt. But
+      integrator_error read 0.918 to 4.119 % extracted (signoff run of si_integrator1) and
+      0.712 to 3.854 % on the schematic, the worst at ss. The error grows with the state. At a
+      state of 3 FS one memory transistor of the pair carries about 8.5 uA, its gm is about
+      half, and with twice the capacitance it no longer settles within the phase.
+   3. With the 8 pF and an nfet_01v8_lvt half (W/L 3/0.15, half-size dummy) beside each
+      sampling switch, the schematic read 0.766 to 4.003 %. The switches are not what limits
+      settling at ss.
+   4. Halving the GGA sinks (three units, 9.3 uA) and taking T_P from 20 to 17 units to keep
+      the CMFB current lowered the noise by 0.85 dB at tt, while the transfer error at ss stayed
+      at 0.671 % (schematic). That alone does not reach 56 dB at ff.
+
+   None of these is adopted. The committed design still has 4 pF.
+
+What would meet the row
+   A memory pair in strong inversion trades gm for capacitance without losing settling on the
+   low-current side. We tried the memory transistors at W/L 2.5/2 in two units, the output copy
+   at one unit, 36 by 36 um MIMs (about 2.6 pF), together with the change of the fourth attempt.
+   That gave 29.0 nA at tt against 37.6 nA, and 0.691 % at ss (schematic). The memory gates
+   rise by about 130 mV, though, and the GGA between the drain node and the gate loses the same
+   amount. In an .op at ff, 1.62 V, 85 C, T_G ends 39 mV inside triode. Moving the GGA gate
+   diode to five units gave T_G back 52 mV there but left T_P 73 to 83 mV. The transfer error
+   was then 1.263 % at ss and 3.681 % at ff, 1.62 V, 85 C, so that was not kept either.
+
+   Meeting the row therefore needs room for about 130 mV between the drain node and the memory
+   gate at every corner and crossing. It belongs with the rework of the core's headroom: X made
+   to track the tails' saturation voltage, and a T_P replica that holds the CMFB current near
+   5 uA. The row stands in the pending list until then.
 
 Run
    `signoff sim signoff/si_dsm.toml model_sndr --corner tt` (ss, ff), and
-   `python3 -m si_dsm.model_sndr --parameters FILE` on the edited parameter files.
+   `python3 -m si_dsm.model_sndr --parameters FILE` on the edited parameter files. The noise
+   split and the later attempts ran benches/model/noise.sp and the integrator bench deck of
+   `signoff sim ... integrator --schematic` on hand-edited copies of the netlist. The copies
+   and their logs are not kept. The extracted figures of the second attempt come from
+   `signoff run signoff/si_integrator1.toml` with the stacked capacitors drawn.

@@ -136,8 +136,19 @@ make top      # builds the netlists and the sequencer, then runs the top bench a
 make check    # builds everything, runs the tests and the whole signoff run
 ```
 
-`make check` is what CI runs (.ci/run). It installs the Python packages it uses (numpy, scipy,
-matplotlib, pytest) and prints signoff/pending after the verdict.
+`make check` is what CI runs (.ci/run). It prints signoff/pending after the verdict. Both
+commands first install the Python packages that the project imports (numpy, scipy, matplotlib,
+pytest) into a virtual environment in build/venv, which also sees the packages that the machine
+already has, so a Debian python3 that refuses pip installs works as well. Where make, python3
+or the venv module is missing, .ci/run installs them with apt first.
+
+The make targets put build/venv/bin first on PATH, so the benches' `python3` commands use the
+environment. A bench run by hand with `signoff sim` needs the same:
+
+```
+export PATH=$PWD/build/venv/bin:$PATH
+signoff sim signoff/si_dsm.toml model_sndr --corner tt
+```
 
 CPU time
 --------
