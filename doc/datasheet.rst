@@ -87,8 +87,8 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 Characteristics
 ---------------
 
-Every figure comes from the CI run of `.ci/run` on commit aee24a1 named in the README. In the Source column,
-"extracted" means that si_integrator1 is its extracted layout and the other blocks are
+Every figure comes from the CI run of `.ci/run` on commit 07c3a50 named in the README, and
+equals that of the earlier run on aee24a1. In the Source column, "extracted" means that si_integrator1 is its extracted layout and the other blocks are
 schematics with junction areas and estimated wire loads. "Model" figures come from the
 real-number model, whose parameters are simulated at the same corner on the extracted block.
 "Logic" figures come from Icarus or from the stock OpenROAD flow.
@@ -221,11 +221,18 @@ DC transfer of the model at tt over +-0.9 FS, with the two transistor points of 
 Release from power-down in the top run at tt: the first integrator's state, ready and the
 bitstream.
 
+.. image:: plots/supply_step.png
+   :width: 70%
+
+Output shift of the 100 mV supply-step bench at each clock, on the 8 mismatch samples at ss and
+ff with the extracted si_integrator1. Six samples at ss cross the limit.
+
 .. image:: plots/si_integrator1_layout.png
    :width: 60%
 
 Layout of si_integrator1.
 
-The plots are drawn by `make plots` (si_dsm/plots.py and si_dsm/model_plots.py), here from
-`signoff sim` runs at tt of the same benches and cells, and the layout by layout/plot_layout.py.
-The supply-step plot of `make plots` is not drawn yet.
+The plots are drawn by `make plots` (si_dsm/plots.py and si_dsm/model_plots.py) from the run
+folders of the CI run of `.ci/run` on commit 07c3a50, and the layout by layout/plot_layout.py.
+The spectrum, DC transfer and wake-up plots drawn from that run equal the ones drawn before it
+from `signoff sim` runs at tt, byte for byte.

@@ -47,7 +47,8 @@ Results
 
 Every bench that holds si_integrator1 simulates its extracted layout; the other blocks are
 schematics with junction areas and estimated wire loads. The figures below come from the CI run
-of `.ci/run` on commit aee24a1 (CPU time, below). "Pending" rows stand in signoff/pending with their reason.
+of `.ci/run` on commit 07c3a50 (CPU time, below), and equal those of the earlier run on aee24a1.
+"Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -117,9 +118,9 @@ pending list.
 
 `make plots` draws these and the other plots of the datasheet from the run folders of the last
 `make check` (build/signoff/si_dsm/spec), with si_dsm/plots.py and si_dsm/model_plots.py. The
-committed plots were drawn from `signoff sim` runs at tt of the same benches and cells, made
-before the CI run named below, whose run folders a later partial run emptied. The supply-step
-plot is not drawn yet. The layout plot is drawn by layout/plot_layout.py.
+committed plots were drawn from the run folders of the CI run on 07c3a50
+(`make plots SPEC=<clone>/build/signoff/si_dsm/spec`). The layout plot is drawn by
+layout/plot_layout.py.
 
 Set-up
 ------
@@ -155,30 +156,32 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-It runs at most four benches at once. The CI run of `.ci/run` on commit aee24a1, in a fresh clone
-with an empty HOME on a machine with 8 cores, took 49 minutes of wall time and 171 CPU minutes
-by /usr/bin/time, and its benches took:
+It runs at most four benches at once. The CI run of `.ci/run` on commit 07c3a50, in a fresh clone
+with an empty HOME on a machine with 8 cores, took 64 minutes of wall time and 222 CPU minutes
+by /usr/bin/time, and its benches took the times below. The same benches took 171 CPU minutes
+in the earlier run on aee24a1, also on 8 cores, so these figures move by about a third from run
+to run.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| supply_step | 16 (8 samples at ss and ff) | 60.1 | 4.1 |
-| top | 3 | 51.9 | 17.9 |
-| model_dc | 3 | 22.0 | 7.4 |
-| model_sndr | 3 | 7.7 | 2.7 |
-| integrator (extracted si_integrator1) | 3 | 5.5 | 2.0 |
-| integrator, signoff/si_integrator1.toml | 3 | 5.5 | 1.9 |
-| logic_flow | 1 | 1.4 | 1.4 |
-| loops | 3 | 0.7 | 0.3 |
-| reference | 3 | 0.5 | 0.2 |
+| supply_step | 16 (8 samples at ss and ff) | 82.1 | 5.8 |
+| top | 3 | 73.2 | 25.3 |
+| model_dc | 3 | 25.5 | 8.6 |
+| model_sndr | 3 | 8.1 | 2.7 |
+| integrator (extracted si_integrator1) | 3 | 5.9 | 2.0 |
+| integrator, signoff/si_integrator1.toml | 3 | 6.0 | 2.0 |
+| logic_flow | 1 | 1.5 | 1.5 |
+| loops | 3 | 0.9 | 0.4 |
+| reference | 3 | 0.6 | 0.2 |
 | logic_bench, logic_reset | 1 each | under 0.1 | |
 
-The rest of the 171 minutes is the planted faults (about 8 minutes) and the builds. The whole
-run and top's 17.9 minutes a corner are over the 150 and 15 CPU minutes aimed at, which stand in
-the pending list.
+The rest of the 222 minutes is the planted faults (9.4 minutes of wall time) and the builds.
+The whole run and top's 25.3 minutes at its longest corner are over the 150 and 15 CPU minutes
+aimed at, which stand in the pending list.
 
-That CI run ended in SIGNOFF FAIL on one item: signoff cannot judge the memory-capacitor fault
-while the sndr row misses at ff without it. That item now stands in the pending list, and CI was
-not run again after that change.
+The run ended in SIGNOFF PASS for si_integrator1 and SIGNOFF OPEN for si_dsm, where everything
+that fails stands in the pending list. One of those items is the memory-capacitor fault, which
+signoff cannot judge while the sndr row misses at ff without it.
 
 Layout of the repository
 ------------------------
