@@ -88,10 +88,11 @@ Characteristics
 ---------------
 
 Every figure comes from the CI run of `.ci/run` on commit 07c3a50 named in the README, and
-equals that of the earlier run on aee24a1. In the Source column, "extracted" means that si_integrator1 is its extracted layout and the other blocks are
-schematics with junction areas and estimated wire loads. "Model" figures come from the
-real-number model, whose parameters are simulated at the same corner on the extracted block.
-"Logic" figures come from Icarus or from the stock OpenROAD flow.
+equals that of the earlier run on aee24a1. In the Source column, "extracted" means that
+si_integrator1 is its extracted layout and the other blocks are schematics with junction areas
+and estimated wire loads. "Model" figures come from the real-number model, whose parameters are
+simulated at the same corner on the extracted block. "Logic" figures come from Icarus or from
+the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
