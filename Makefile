@@ -181,7 +181,7 @@ crossings: netlists layout
 SPEC := $(BUILD)/signoff/si_dsm/spec
 .PHONY: plots
 
-plots: deps
+plots: $(PYTHON_PACKAGES)
 	$(PYTHON) -m si_dsm.plots tracking $(SPEC)/top/tt/top_tran.txt doc/plots/top_tracking_tt.png
 	$(PYTHON) -m si_dsm.plots wakeup $(SPEC)/top/tt/top_tran.txt $(SPEC)/top/tt/run.log doc/plots/wakeup_tt.png
 	$(PYTHON) -m si_dsm.plots supply-step $(SPEC) doc/plots/supply_step.png
