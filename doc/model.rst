@@ -22,9 +22,12 @@ power-down, bias_en, ten gated clocks of int_reset, then the record.
 Parameters
 ----------
 
-Each model bench characterises the blocks at its own corner before it runs the model
-(si_dsm/blocks.py with the decks in benches/model/), on the netlists that signoff gives it, so
-si_integrator1 is its extracted layout. The two benches share no results.
+The blocks are characterised at the run's corner before the model runs (si_dsm/blocks.py with
+the decks in benches/model/), on the netlists that signoff gives, so si_integrator1 is its
+extracted layout. model_sndr and model_dc list the same cells and share these runs. The first of
+the two to reach a corner simulates the blocks in spec/blocks/, in a folder named by a digest of
+the netlist, the corner's header, the block decks and blocks.py, and the other waits for it and
+reads its parameter file. A change to any of those inputs gives a new folder.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +66,12 @@ and without them the core takes about 5. The top bench keeps the sequencer on tr
 
 Both sides take the corrected mean over 200 clocks: the bit mean plus the first integrator's
 change of state over the window, divided by 200. The figure is the larger difference of the two
-inputs, in % of full scale.
+inputs, in % of full scale. The transistor run is a noiseless transient, so model_dc runs the
+model with both noise parameters set to 0, from a copy of the parameter file in its own run
+folder. In `signoff sim signoff/si_dsm.toml model_dc --corner tt` before and after that change,
+with the same transistor means of +0.39783 and -0.39889, the model's means moved from +0.39722
+and -0.39841 to +0.39739 and -0.39824 of the DAC level, and the figure from 0.0606 to
+0.0648 %FS.
 
 Results
 -------

@@ -1,4 +1,6 @@
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -373,7 +375,10 @@ def write_parameters(path, parameters, figures):
         if not math.isfinite(value):
             raise CharacterisationError(f"{name} is not finite")
         lines.append(f"{name} {value:.6g}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    # Written whole and then renamed, because a bench that shares the folder may read it.
+    staged = Path(path).with_suffix(".partial")
+    staged.write_text("\n".join(lines) + "\n")
+    staged.replace(path)
     return Path(path)
 
 
@@ -409,6 +414,63 @@ def characterise(directory, netlist, header, vdd, corner, output=None):
     parameters, figures = measure(directory, netlist, header, vdd, corner)
     output = Path(output) if output is not None else Path(directory) / "parameters.txt"
     return write_parameters(output, parameters, figures)
+
+
+# SHARED RUNS
+# model_sndr and model_dc simulate the same blocks at each corner. Whichever comes first
+# characterises them in a folder named by its inputs, and the other waits for it and takes its
+# parameter file.
+
+def shared_folder(run_directory):
+    """The folder beside the bench folders of a signoff run, <out>/spec/blocks for a run in
+    <out>/spec/BENCH/CORNER."""
+    return Path(run_directory).resolve().parents[1] / "blocks"
+
+
+def inputs_key(netlist, header, vdd, corner):
+    """A digest of everything that the block runs read. Comment lines of the netlist are left
+    out, because signoff names the bench in the first one."""
+    digest = hashlib.sha256()
+    for line in Path(netlist).read_text().splitlines(keepends=True):
+        if not line.startswith("*"):
+            digest.update(line.encode())
+    for path in [header, *sorted(DECKS.glob("*.sp")), Path(__file__)]:
+        digest.update(Path(path).read_bytes())
+    digest.update(f"{vdd} {corner}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_characterise(folder, netlist, header, vdd, corner, characterise_blocks=None):
+    """The parameter file of these inputs, simulated in folder/CORNER_KEY unless a run of
+    another bench has written it there already."""
+    for path in (netlist, header):
+        if not Path(path).is_file():
+            raise CharacterisationError(f"no file {path}")
+    run = Path(folder) / f"{corner}_{inputs_key(netlist, header, vdd, corner)}"
+    run.mkdir(parents=True, exist_ok=True)
+    parameters = run / "parameters.txt"
+    with open(run / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not parameters.is_file():
+            (characterise_blocks or characterise)(run, netlist, header, vdd, corner)
+    if not parameters.is_file():
+        raise CharacterisationError(f"the block runs in {run} wrote no parameter file")
+    read_parameters(parameters)
+    return parameters
+
+
+def without_noise(source, output):
+    """A copy of a parameter file with both noise parameters 0."""
+    lines = [f"# {source} with noise_a_ua and noise_b_ua set to 0"]
+    for line in Path(source).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("noise_a_ua", "noise_b_ua"):
+            line = f"{fields[0]} 0"
+        lines.append(line)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(lines) + "\n")
+    read_parameters(output)
+    return Path(output)
 
 
 # COMMAND

@@ -136,7 +136,9 @@ def main(argv=None):
     from si_dsm import blocks
 
     try:
-        parameters = blocks.characterise(directory / "blocks", netlist, header, vdd, corner)
+        shared = blocks.shared_characterise(blocks.shared_folder(directory), netlist, header, vdd, corner)
+        # The transistor run is a noiseless transient, so the model runs without noise as well.
+        parameters = blocks.without_noise(shared, directory / "blocks" / "parameters.txt")
         transistors = transistor_windows(transistor_run(directory, header, netlist))
         model = model_windows(directory / "model", parameters, [w["input_ua"] for w in transistors])
         error = model_error_pct(transistors, model)

@@ -23,7 +23,7 @@ def characterised_parameters(directory):
     try:
         from si_dsm import blocks
 
-        parameters = blocks.characterise(directory / "blocks", netlist, header, vdd, corner)
+        parameters = blocks.shared_characterise(blocks.shared_folder(directory), netlist, header, vdd, corner)
     except Exception as error:
         raise model_run.ModelRunError(f"block characterisation failed: {error}") from error
     written = model_run.read_parameters(parameters)["corner"]

@@ -404,3 +404,53 @@ def test_command_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert blocks.main(["parameters.txt"]) == 2
+
+
+# SHARED RUNS
+
+def test_shared_characterisation_runs_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    header = tmp_path / "header.spice"
+    netlist.write_text(".subckt a x\n.ends\n")
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    calls = []
+
+    def fake(run, *args):
+        calls.append(run)
+        blocks.write_parameters(Path(run) / "parameters.txt", parameters(), {})
+
+    first = blocks.shared_characterise(tmp_path / "blocks", netlist, header, 1.8, "tt", fake)
+    second = blocks.shared_characterise(tmp_path / "blocks", netlist, header, 1.8, "tt", fake)
+    assert first == second and len(calls) == 1
+    netlist.write_text("* another bench\n.subckt a x\n.ends\n")
+    assert blocks.shared_characterise(tmp_path / "blocks", netlist, header, 1.8, "tt", fake) == first
+    netlist.write_text(".subckt a y\n.ends\n")
+    third = blocks.shared_characterise(tmp_path / "blocks", netlist, header, 1.8, "tt", fake)
+    assert third != first and len(calls) == 2
+
+
+def test_shared_characterisation_fails_without_a_file(tmp_path):
+    def fake(run, *args):
+        pass
+
+    netlist = tmp_path / "cells.spice"
+    header = tmp_path / "header.spice"
+    netlist.write_text("*\n")
+    header.write_text("*\n")
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.shared_characterise(tmp_path / "blocks", netlist, header, 1.8, "tt", fake)
+
+
+def test_shared_folder_lies_beside_the_bench_folders(tmp_path):
+    run = tmp_path / "spec" / "model_dc" / "tt"
+    run.mkdir(parents=True)
+    assert blocks.shared_folder(run) == (tmp_path / "spec" / "blocks").resolve()
+
+
+def test_copy_without_noise(tmp_path):
+    source = blocks.write_parameters(tmp_path / "p.txt", parameters(), {})
+    copy = blocks.without_noise(source, tmp_path / "dc" / "p.txt")
+    read = blocks.read_parameters(copy)
+    assert read["noise_a_ua"] == 0.0 and read["noise_b_ua"] == 0.0
+    assert read["dac1_plus_ua"] == pytest.approx(5.49)
+    assert blocks.read_parameters(source)["noise_a_ua"] == pytest.approx(0.036)
