@@ -45,3 +45,44 @@ Run
    `signoff sim signoff/si_dsm.toml supply_step --corner ss --samples 8`, then plain ngspice
    copies of sample 1 with the maximum step and the sampling breakpoints changed, compared
    clock by clock.
+
+Step guides in the stepped phases
+   We tried the short step only where the note above places the need: a 2 ns maximum step,
+   and breakpoints from each supply edge to the end of its phase. Each run is a plain ngspice
+   copy of sample 1 at ss with the extracted si_integrator1 of 81a6c9a, run beside five to
+   seven other ngspice runs, and each is compared clock by clock with a copy at a 0.25 ns
+   maximum step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Largest clock difference from 0.25 ns
+        - Figure
+        - Analysis time of the two runs
+      * - 0.5 ns everywhere, as landed
+        - 0.004 %FS (clock 8)
+        - 0.4795 %FS
+        - 225 s
+      * - 2 ns, breakpoints 0.5 ns apart in the stepped phases
+        - 0.024 %FS (clock 8)
+        - 0.4826 %FS
+        - 225 s
+      * - 2 ns, breakpoints 1 ns apart in the stepped phases
+        - 0.024 %FS (clock 8)
+        - 0.4770 %FS
+        - 178 s
+      * - 0.5 ns everywhere, reltol = 2e-3
+        - 0.011 %FS (clock 15)
+        - 0.4697 %FS
+        - 203 s
+      * - 0.25 ns everywhere
+        -
+        - 0.4774 %FS
+        - 360 s
+
+   After each breakpoint ngspice cuts the integration order to one and the step to a tenth of
+   the gap to the next breakpoint (dctran.c), so a breakpoint costs several time points.
+   Breakpoints 0.5 ns apart took as much time as the 0.5 ns step, and saved nothing. At 1 ns apart they saved a fifth, but the 2 ns step between
+   them moved clock 8 six times as far from the fine run as the landed step does. The bench
+   keeps its 0.5 ns maximum step and the default reltol.
