@@ -49,9 +49,9 @@ test: deps
 
 # signoff exits 0 on SIGNOFF PASS and on SIGNOFF OPEN, where every failure
 # stands in signoff/pending, and 1 on SIGNOFF FAIL.
-# At most four benches run at once. With eight at once, supply_step took 70 CPU minutes, against
-# 64 and 67 in two runs with four.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
+# One bench runs on each core. Four at once on 8 cores cost less CPU time when the runs were
+# longer, but CI stops on wall time.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 check: deps all test
 	@status=0; \
@@ -166,15 +166,17 @@ integrator-headroom: netlists layout
 	cat $(BUILD)/records/integrator_headroom.txt
 
 # CROSSINGS
-# The shortest benches at the corners that cross the specification's ranges, outside CI.
-# Every printed line goes to build/crossings/results.txt. A missed row does not stop the
-# target, a run that gives no figure does.
+# The shortest benches at the corners that cross the specification's ranges, and top at two
+# of them, outside CI. Every printed line goes to build/crossings/results.txt. A missed row
+# does not stop the target, a run that gives no figure does.
 CROSSING_CORNERS := ss_hot ss_cold_high ff_low ff_cold_high ss_res_low ff_res_high tt_res_low tt_res_high
 CROSSING_BENCHES := reference loops integrator
+CROSSING_TOP_CORNERS := ff_low ss_cold_high
 .PHONY: crossings
 
-crossings: netlists layout
-	sh crossings/run.sh $(BUILD)/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"
+crossings: netlists layout sequencer
+	sh crossings/run.sh $(BUILD)/crossings "$(CROSSING_TOP_CORNERS)" top \
+		"$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"
 
 # DATASHEET PLOTS
 # Drawn from the run folders of the last whole sign-off run (make check).

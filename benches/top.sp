@@ -8,7 +8,7 @@ si_dsm whole modulator, power-up, power-down, wake-up and DC conversion
 .param t_clock = 3u
 .param t_release = {t_clock + 12.5*period}
 .param settle = 8
-.param window = 200
+.param window = 64
 .param t_flip = {t_release + 20u + (settle + window + 2)*period}
 .param t_end = {t_flip + (settle + window + 3)*period}
 .param i_leg = 1.3u
@@ -76,6 +76,18 @@ vguide1 guide1 0 pulse(0 1 {t_clock + 0.2n} 0.5n 0.5n 0.5n {period})
 vguide3 guide3 0 pulse(0 1 {t_clock + period/2 + 0.2n} 0.5n 0.5n 0.5n {period})
 rguide1 guide1 0 1k
 rguide3 guide3 0 1k
+
+* The bitstream flop's input follows y, which moved 3.5 to 6.2 ns after the falling edge from ff,
+* 1.62 V, 85 C to ss. A step of 0.5 ns across that move flipped the flop's slave latch, so these
+* guides go on to 7.7 ns. Only the tracking windows read the bits, so they start 20 us after the
+* release, ahead of the first window.
+.param t_segment = {t_clock + period*floor((t_release + 20u - t_clock)/period)}
+vguide4 guide4 0 pulse(0 1 {t_segment + period/2 + 2.2n} 0.5n 0.5n 0.5n {period})
+vguide5 guide5 0 pulse(0 1 {t_segment + period/2 + 4.2n} 0.5n 0.5n 0.5n {period})
+vguide6 guide6 0 pulse(0 1 {t_segment + period/2 + 6.2n} 0.5n 0.5n 0.5n {period})
+rguide4 guide4 0 1k
+rguide5 guide5 0 1k
+rguide6 guide6 0 1k
 
 * KLU and reltol = 2e-3 take about a quarter each off the CPU time. At tt the tracking figures
 * agree with a run at trtol = 1 and the default reltol within 0.01 %FS. reltol = 3e-3 lost clocks.

@@ -76,16 +76,18 @@ those of the project's configuration. No limit is changed.
 Running
 -------
 
-``make crossings`` runs the benches reference, loops and integrator at each crossing, one
-``signoff sim crossings/si_dsm.toml BENCH --corner NAME -j 1`` per case and two at a time, each
-with its own run folder under build/crossings/runs. Every printed line goes to
-build/crossings/results.txt, followed by one line for each row. The target fails when a run gives
-no figure or stops with an error. A missed row does not stop it, because signoff sim exits 1 on a
-miss as well, and the miss is read from the results.
+``make crossings`` runs top at ff_low and ss_cold_high, and then the benches reference, loops
+and integrator at each crossing, one ``signoff sim crossings/si_dsm.toml BENCH --corner NAME
+-j 1`` per case and two at a time, each with its own run folder under build/crossings/runs.
+Every printed line goes to build/crossings/results.txt, followed by one line for each row. The
+target fails when a run gives no figure or stops with an error. A missed row does not stop it,
+because signoff sim exits 1 on a miss as well, and the miss is read from the results.
 
-The top and supply_step benches are left out. Top takes over 30 CPU minutes a corner, and
-supply_step runs 8 mismatch samples. The 24 runs took 19.7 CPU minutes in all, of which the
-integrator bench took 15.3 (91 to 166 s a run), the reference bench 2.6 and the loops bench 1.8.
+supply_step is left out, because it runs 8 mismatch samples, and top runs at two crossings
+only, because it takes about ten CPU minutes a corner. Before its tracking windows were cut to
+64 clocks it took over 30, and it was left out. In the first run the 24 shorter runs took 19.7
+CPU minutes in all, of which the integrator bench took 15.3 (91 to 166 s a run), the reference
+bench 2.6 and the loops bench 1.8.
 
 Results
 -------
@@ -424,7 +426,8 @@ CI or the pending list covers.
 What was not run
 ----------------
 
-- Top and supply_step at the crossings, for the CPU time given above.
+- supply_step at the crossings, and top at the six crossings other than ff_low and
+  ss_cold_high, for the CPU time given above.
 - The comparator, which has no bench of its own and is simulated only in top.
 - The wake-up sequencer, whose flip-flops are simulated only in top.
 - clock_phases and current_dac on their own. Both are in the integrator bench, and current_dac
@@ -656,3 +659,50 @@ Every run gave its figures. Every row is met except integrator_error at ff_low, 
 1 %, which stands in the pending list. The next worst integrator case is ss_hot at 0.851 %, the
 other crossing at 1.62 V and 85 C. The common-mode stretch row of 60 degrees is met at every
 crossing.
+
+Top at two crossings
+--------------------
+
+A top run at ff_low recorded one bit in 400 that was not the decision that the first DAC
+steered, because the bitstream flop's input moved after the step guides had ended (note on the
+bitstream flop's late input). With the tracking windows cut to 64 clocks and the guides
+carried on through the comparator's decision, ``make crossings`` now runs top at ff_low and at
+ss_cold_high, the crossing that is slow and cold at the high supply. crossings/results.txt holds
+the lines of that run, in which the shorter benches gave the same figures as in the run above.
+Top took 8.4 and 9.8 CPU minutes with one other run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_low
+     - ss_cold_high
+     - Limit
+   * - bit_steering
+     - 0 clocks
+     - 0 clocks
+     - 0
+   * - decision_complementary
+     - 0 clocks
+     - 0 clocks
+     - 0
+   * - dc_tracking
+     - 5.757 %FS
+     - 6.941 %FS
+     - at most 15 %FS
+   * - wakeup
+     - 17.76 us
+     - 17.76 us
+     - at most 20 us
+   * - powerdown_current
+     - 0.484 uA
+     - 0.088 uA
+     - at most 1 uA at ff
+   * - supply_current
+     - 0.565 mA
+     - 0.395 mA
+     - at most 0.8 mA at tt
+
+signoff sim also judges dc_tracking_typical, powerdown_current and supply_current at the
+crossings, and prints the first as missed, but these rows hold at tt or ff alone. The tracking error at the crossings comes, as
+at ss and ff, mostly from the DAC's full-scale current, which follows the untrimmed reference.

@@ -212,6 +212,33 @@ Findings
      - Step guides after both clock edges, breakpoints 0.5 ns apart. No clock is lost at tt, ss
        or ff. The top bench takes about 20 CPU minutes a corner.
      - top (bit_steering at every corner); top CPU stands in the pending list
+   * - 25
+     - CI took 84 minutes of wall time and 299 CPU minutes on a fresh clone on 8 cores, and 64
+       and 222 in the run on 07c3a50, against the 30 minutes and 150 CPU minutes that it may
+       take. Three runs bought time that no row needs: model_dc characterised the blocks again,
+       .noise deck included, after model_sndr had done so at the same corner; top converted
+       over 200-clock windows, which no row names; and supply_step held a 0.5 ns step over all
+       33 clocks of both its runs.
+     - serious
+     - The model benches share one block characterisation a corner, and model_dc runs the
+       model without noise, as its transistor run is (0.0606 to 0.0648 %FS at tt). top's
+       windows hold 64 clocks (0.2337 and 0.1482 %FS at tt against 0.2354 and 0.1525, in
+       603 against 1172 CPU seconds). supply_step keeps its step, because breakpoints in the
+       stepped phases saved nothing 0.5 ns apart and moved a clock by 0.024 %FS 1 ns apart.
+       One bench runs on each core.
+     - the CI run whose times the README gives; the model note, the note on top's time-step
+       settings and the note on the supply-step bench's maximum step
+   * - 26
+     - The top run at ff, 1.62 V, 85 C recorded one bit in 400 that was not the decision the
+       DAC steered. The bitstream flop's slave latch flipped in a single 0.52 ns step while y
+       moved 3.9 ns after the falling edge, beyond the step guides, and a node inside the flop
+       came out at -3.1 V. The integration was at fault, not the flop.
+     - serious
+     - Breakpoints 0.5 ns apart from 2.2 to 7.7 ns after each falling edge through the tracking
+       segments, since y moves 3.5 to 6.2 ns after the edge from ff, 1.62 V, 85 C to ss. No
+       disagreeing clock at ff, 1.62 V, 85 C or at ss, 1.98 V, -40 C.
+     - top (bit_steering) at every corner, and at those two crossings in `make crossings`
+       (crossings/results.txt); the note on the bitstream flop's late input
 
 Checked and holding
 -------------------

@@ -110,3 +110,41 @@ With the extracted block and guides at both edges
    and 24.1 CPU minutes in a CI run with four benches at a time, as much as beside seven other
    runs, so the load on the machine does not explain the cost. Top stays over the 15 minutes a
    corner aimed at, which stands in the pending list.
+
+Shorter tracking windows
+   The tracking windows held 200 clocks, although no row names their length, and the run took
+   about 19 CPU minutes a corner. The corrected mean takes the first integrator's change of
+   state over the window, so it is exact for an ideal integrator whatever the length, and the
+   windows now hold 64 clocks. With the guides that follow the comparator's decision (note on
+   the bitstream flop's late input), top took 603 s at tt against 1172 s for the deck with
+   200-clock windows, both beside four to six other runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at tt
+        - +40 % FS
+        - -40 % FS
+        - Supply current
+        - Disagreeing clocks
+      * - 200-clock windows, as landed
+        - 0.2354 %FS
+        - 0.1525 %FS
+        - 0.48146 mA
+        - 0
+      * - the same run, last 64 clocks of each segment
+        - 0.2305 %FS
+        - 0.1612 %FS
+        -
+        - 0
+      * - 64-clock windows, guides to 7.7 ns after the falling edge
+        - 0.2337 %FS
+        - 0.1482 %FS
+        - 0.48138 mA
+        - 0
+
+   The two decks are equal up to the start of the first tracking segment, where the added
+   guides begin. From there to the new input step, 4 of 136 recorded bits differ between the
+   runs, at 34.8 to 36.5 us, and in both runs every recorded bit is the decision that the first
+   DAC steered. The bits follow the time points once those differ, so the loop takes another
+   path with the same mean.
