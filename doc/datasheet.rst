@@ -87,8 +87,8 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 Characteristics
 ---------------
 
-Every figure comes from the CI run of `.ci/run` on commit 07c3a50 named in the README, and
-equals that of the earlier run on aee24a1. In the Source column, "extracted" means that
+Every figure comes from the CI run of `.ci/run` on commit 3a34605 named in the README. Against
+the run on 07c3a50 only the model agreement and the tracking error moved (README, Results). In the Source column, "extracted" means that
 si_integrator1 is its extracted layout and the other blocks are schematics with junction areas
 and estimated wire loads. "Model" figures come from the real-number model, whose parameters are
 simulated at the same corner on the extracted block. "Logic" figures come from Icarus or from
@@ -112,15 +112,15 @@ the stock OpenROAD flow.
    * - Model DC transfer against transistors (%FS)
      - at most 1
      - model, extracted
-     - 0.061
-     - 0.227
-     - 0.220
+     - 0.065
+     - 0.173
+     - 0.200
    * - DC tracking error at +-40 % FS (%FS)
      - at most 2 at tt, 15 elsewhere
      - extracted
-     - 0.235
-     - 7.13
-     - 5.47
+     - 0.234
+     - 7.10
+     - 5.53
    * - Clocks with a bit unlike the steered decision
      - 0
      - extracted
@@ -234,6 +234,6 @@ ff with the extracted si_integrator1. Six samples at ss cross the limit.
 Layout of si_integrator1.
 
 The plots are drawn by `make plots` (si_dsm/plots.py and si_dsm/model_plots.py) from the run
-folders of the CI run of `.ci/run` on commit 07c3a50, and the layout by layout/plot_layout.py.
-The spectrum, DC transfer and wake-up plots drawn from that run equal the ones drawn before it
-from `signoff sim` runs at tt, byte for byte.
+folders of the CI run of `.ci/run` on commit 3a34605, and the layout by layout/plot_layout.py.
+The spectrum and supply-step plots drawn from that run equal the ones drawn from the run on
+07c3a50, byte for byte.

@@ -211,7 +211,7 @@ Findings
      - serious
      - Step guides after both clock edges, breakpoints 0.5 ns apart. No clock is lost at tt, ss
        or ff. The top bench takes about 20 CPU minutes a corner.
-     - top (bit_steering at every corner); top CPU stands in the pending list
+     - top (bit_steering at every corner); top's CPU time is row 25
    * - 25
      - CI took 84 minutes of wall time and 299 CPU minutes on a fresh clone on 8 cores, and 64
        and 222 in the run on 07c3a50, against the 30 minutes and 150 CPU minutes that it may
@@ -226,7 +226,8 @@ Findings
        603 against 1172 CPU seconds). supply_step keeps its step, because breakpoints in the
        stepped phases saved nothing 0.5 ns apart and moved a clock by 0.024 %FS 1 ns apart.
        One bench runs on each core.
-     - the CI run whose times the README gives; the model note, the note on top's time-step
+     - the CI run on 3a34605, 22.8 minutes and 132.5 CPU minutes on 8 cores with top at 8.2
+       at most a corner (README, CPU time); the model note, the note on top's time-step
        settings and the note on the supply-step bench's maximum step
    * - 26
      - The top run at ff, 1.62 V, 85 C recorded one bit in 400 that was not the decision the
@@ -236,7 +237,8 @@ Findings
      - serious
      - Breakpoints 0.5 ns apart from 2.2 to 7.7 ns after each falling edge through the tracking
        segments, since y moves 3.5 to 6.2 ns after the edge from ff, 1.62 V, 85 C to ss. No
-       disagreeing clock at ff, 1.62 V, 85 C or at ss, 1.98 V, -40 C.
+       disagreeing clock at ff, 1.62 V, 85 C or at ss, 1.98 V, -40 C, nor at tt, ss or ff in
+       the CI run on 3a34605.
      - top (bit_steering) at every corner, and at those two crossings in `make crossings`
        (crossings/results.txt); the note on the bitstream flop's late input
 

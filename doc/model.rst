@@ -61,8 +61,9 @@ analog core si_dsm_core of top/si_dsm.spice released from power-down with the su
 ten clocks of reset, and then 210 clocks at +40 % of full scale and 211 at -40 %. The sequencer
 is left out of that run. While the loop converts, its outputs are static (bias_en high, int_reset
 low, the clock gate open) and the bitstream is y retimed, so the run reads y in the middle of p2.
-Its kit flip-flops need the short time steps that make top take about 15 CPU minutes a corner,
-and without them the core takes about 5. The top bench keeps the sequencer on transistors.
+Its kit flip-flops need short time steps around every clock edge, so top takes about 10 CPU
+minutes a corner for about 220 clocks, while the core alone takes about 5 for these 431. The top
+bench keeps the sequencer on transistors.
 
 Both sides take the corrected mean over 200 clocks: the bit mean plus the first integrator's
 change of state over the window, divided by 200. The figure is the larger difference of the two
@@ -76,9 +77,9 @@ and -0.39841 to +0.39739 and -0.39824 of the DAC level, and the figure from 0.06
 Results
 -------
 
-The figures below come from `signoff sim signoff/si_dsm.toml model_sndr` and `model_dc` at each
-corner on the present cells, with si_integrator1 extracted, and the CI run on aee24a1 gave the
-same sndr_db and model_error_pct.
+The figures below come from the CI run on 3a34605, with si_integrator1 extracted. sndr_db and the
+block figures equal those of the run on 07c3a50. model_error_pct moved from 0.061, 0.227 and
+0.220 %FS there, because model_dc's model now runs without noise.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +93,9 @@ same sndr_db and model_error_pct.
      - 58.02
      - 54.89
    * - model_error_pct (model against transistors)
-     - 0.061
-     - 0.227
-     - 0.220
+     - 0.065
+     - 0.173
+     - 0.200
    * - sampled noise a sampling event, A and B (nA, estimate)
      - 36.4, 35.3
      - 29.7, 29.2
@@ -103,10 +104,10 @@ same sndr_db and model_error_pct.
      - 6.497
      - 5.474
      - 7.524
-   * - model CPU time, each bench (s)
+   * - model CPU time of model_sndr (s)
      - 19
      - 19
-     - 20
+     - 19
 
 The SNDR misses its 56 dB row at ff, because the sampled noise is about twice the budget (note
 on the model SNDR). With the noise set to zero the model reads 79.9 dB at tt, so the error

@@ -148,3 +148,6 @@ Shorter tracking windows
    runs, at 34.8 to 36.5 us, and in both runs every recorded bit is the decision that the first
    DAC steered. The bits follow the time points once those differ, so the loop takes another
    path with the same mean.
+
+   In the CI run on 3a34605, with one bench on each of 8 cores, top took 7.7, 7.7 and 8.2 CPU
+   minutes at tt, ss and ff, under the 15 a corner aimed at, and no clock disagreed.

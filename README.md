@@ -47,16 +47,18 @@ Results
 
 Every bench that holds si_integrator1 simulates its extracted layout; the other blocks are
 schematics with junction areas and estimated wire loads. The figures below come from the CI run
-of `.ci/run` on commit 07c3a50 (CPU time, below), and equal those of the earlier run on aee24a1.
+of `.ci/run` on commit 3a34605 (CPU time, below). Against the run on 07c3a50 only the model
+agreement and tracking rows moved, because model_dc's model now runs without noise, as its
+transistor run does, and top's tracking windows hold 64 clocks.
 "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | sndr | at least 56 dB | model | 56.39 | 58.02 | 54.89 | pending, missed at ff |
 | sndr_stretch | at least 62 dB | model | 56.39 | 58.02 | 54.89 | stretch, missed |
-| model_agreement | at most 1 %FS | model, extracted | 0.061 | 0.227 | 0.220 | met |
-| dc_tracking_typical | at most 2 %FS | extracted | 0.235 |  |  | met |
-| dc_tracking | at most 15 %FS | extracted | 0.235 | 7.13 | 5.47 | met |
+| model_agreement | at most 1 %FS | model, extracted | 0.065 | 0.173 | 0.200 | met |
+| dc_tracking_typical | at most 2 %FS | extracted | 0.234 |  |  | met |
+| dc_tracking | at most 15 %FS | extracted | 0.234 | 7.10 | 5.53 | met |
 | bit_steering (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
 | decision_complementary (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
 | wakeup | at most 20 us | extracted | 17.76 | 17.76 | 17.76 | met |
@@ -88,16 +90,19 @@ its budget (note on the model SNDR), and without noise it reads 79.9 dB at tt.
 
 The bitstream is right on every clock. The top bench counts the clocks in its tracking windows
 whose recorded bit differs from the decision that the first DAC steered, and those in which y
-and yb were equal. Both counts are rows of the configuration and read zero at every corner. The
-tracking error at ss and ff is mostly the DAC's full-scale current, which follows the untrimmed
-reference by -16 % and +16 %.
+and yb were equal. Both counts are rows of the configuration and read zero at every corner and
+at the two crossings where top runs. The tracking error at ss and ff is mostly the DAC's
+full-scale current, which follows the untrimmed reference by -16 % and +16 %.
 
 Because the extracted netlist names its devices afresh, the top bench reads the first
 integrator's state from replicas of its held pair outside the macro, and takes the first DAC's
 steered side from its switch gates, y and yb, with its current read on the saturated cascode.
-The kit flip-flops need short time steps through both clock edges (design review, rows 23 and
-24). At tt the two tracking windows read 0.2354 and 0.1525 %FS in CI, against
-0.2405 and 0.1608 %FS in a run of the same replica deck at trtol = 1 and the default reltol.
+The kit flip-flops need short time steps through both clock edges, and the bitstream flop also
+through the comparator's decision after the falling edge (design review, rows 23, 24 and 26).
+The tracking windows hold 64 clocks. At tt they read 0.2337 and 0.1482 %FS in CI, against
+0.2354 and 0.1525 %FS over the 200-clock windows that the bench held before (note on top's
+time-step settings). `make crossings` also runs top at ff, 1.62 V, 85 C and at ss, 1.98 V,
+-40 C, where no clock disagrees either.
 
 The drawn first integrator passes DRC, LVS and extraction (62,000 um2, 3.4 pF of wiring) in
 signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks' schematics,
@@ -118,7 +123,7 @@ pending list.
 
 `make plots` draws these and the other plots of the datasheet from the run folders of the last
 `make check` (build/signoff/si_dsm/spec), with si_dsm/plots.py and si_dsm/model_plots.py. The
-committed plots were drawn from the run folders of the CI run on 07c3a50
+committed plots were drawn from the run folders of the CI run on 3a34605
 (`make plots SPEC=<clone>/build/signoff/si_dsm/spec`). The layout plot is drawn by
 layout/plot_layout.py.
 
@@ -156,28 +161,30 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-It runs at most four benches at once. The CI run of `.ci/run` on commit 07c3a50, in a fresh clone
-with an empty HOME on a machine with 8 cores, took 64 minutes of wall time and 222 CPU minutes
-by /usr/bin/time, and its benches took the times below. The same benches took 171 CPU minutes
-in the earlier run on aee24a1, also on 8 cores, so these figures move by about a third from run
-to run.
+It runs one bench on each core. The CI run of `.ci/run` on commit 3a34605, in a fresh clone with
+an empty HOME on a machine with 8 cores and nothing else running, took 22.8 minutes of wall time
+and 132.5 CPU minutes by /usr/bin/time, and its benches took the times below.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| supply_step | 16 (8 samples at ss and ff) | 82.1 | 5.8 |
-| top | 3 | 73.2 | 25.3 |
-| model_dc | 3 | 25.5 | 8.6 |
-| model_sndr | 3 | 8.1 | 2.7 |
-| integrator (extracted si_integrator1) | 3 | 5.9 | 2.0 |
-| integrator, signoff/si_integrator1.toml | 3 | 6.0 | 2.0 |
-| logic_flow | 1 | 1.5 | 1.5 |
-| loops | 3 | 0.9 | 0.4 |
+| supply_step | 16 (8 samples at ss and ff) | 60.9 | 4.1 |
+| top | 3 | 23.6 | 8.2 |
+| model_dc, with the block runs of both model benches | 3 | 20.6 | 7.0 |
+| model_sndr | 3 | 1.0 | 0.3 |
+| integrator (extracted si_integrator1) | 3 | 4.6 | 1.6 |
+| integrator, signoff/si_integrator1.toml | 3 | 5.1 | 1.7 |
+| logic_flow | 1 | 1.4 | 1.4 |
+| loops | 3 | 0.7 | 0.3 |
 | reference | 3 | 0.6 | 0.2 |
 | logic_bench, logic_reset | 1 each | under 0.1 | |
 
-The rest of the 222 minutes is the planted faults (9.4 minutes of wall time) and the builds.
-The whole run and top's 25.3 minutes at its longest corner are over the 150 and 15 CPU minutes
-aimed at, which stand in the pending list.
+The two model benches share their block runs at each corner (doc/model.rst), and the table
+counts them with the bench that ran them first, which was model_dc at every corner of this run.
+The rest of the 132.5 minutes is the planted faults (4.7 minutes of wall time) and the builds.
+The run on 07c3a50 took 222 CPU minutes and 64 minutes of wall time, with four benches at once,
+200-clock tracking windows in top and a block characterisation in each model bench. The new
+figure is 12 % under the 150 CPU minutes that CI may take. CPU figures have moved by about a
+third between machines and runs before, so a slower machine may come closer to that limit.
 
 The run ended in SIGNOFF PASS for si_integrator1 and SIGNOFF OPEN for si_dsm, where everything
 that fails stands in the pending list. One of those items is the memory-capacitor fault, which
