@@ -669,6 +669,7 @@ bitstream flop's late input). With the tracking windows cut to 64 clocks and the
 carried on through the comparator's decision, ``make crossings`` now runs top at ff_low and at
 ss_cold_high, the crossing that is slow and cold at the high supply. crossings/results.txt holds
 the lines of that run, in which the shorter benches gave the same figures as in the run above.
+Top simulates si_integrator1 extracted, like the integrator and loops benches.
 Top took 8.4 and 9.8 CPU minutes with one other run beside it.
 
 .. list-table::

@@ -2,7 +2,8 @@ Top bench: the bitstream flop dropped a bit when its input moved late
 =====================================================================
 
 Symptom
-   The top run at ff, 1.62 V, 85 C counted one disagreeing clock in 400. The bitstream flop, a
+   The top run at ff, 1.62 V, 85 C, with si_integrator1 extracted, counted one disagreeing
+   clock in 400. The bitstream flop, a
    sky130_fd_sc_hd__dfrtp_1 clocked by clk_gated with D = ready and y, took y = 1 at the rising
    edge at 129.535 us. Its output then fell at 129.740 us, while the clock was low and the flop
    should have held.
