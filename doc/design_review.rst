@@ -221,9 +221,10 @@ Findings
        33 clocks of both its runs.
      - serious
      - The model benches share one block characterisation a corner, and model_dc runs the
-       model without noise, as its transistor run is (0.0606 to 0.0648 %FS at tt). top's
-       windows hold 64 clocks (0.2337 and 0.1482 %FS at tt against 0.2354 and 0.1525, in
-       603 against 1172 CPU seconds). supply_step keeps its step, because breakpoints in the
+       model without noise, as its transistor run is (0.0606 to 0.0648 %FS at tt in signoff
+       sim model_dc before and after). top's windows hold 64 clocks (0.2337 and 0.1482 %FS
+       at tt against 0.2354 and 0.1525, in 603 against 1172 CPU seconds, signoff sim top with
+       si_integrator1 extracted before and after). supply_step keeps its step, because breakpoints in the
        stepped phases saved nothing 0.5 ns apart and moved a clock by 0.024 %FS 1 ns apart.
        One bench runs on each core.
      - the CI run on 3a34605, 22.8 minutes and 132.5 CPU minutes on 8 cores with top at 8.2

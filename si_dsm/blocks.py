@@ -375,7 +375,8 @@ def write_parameters(path, parameters, figures):
         if not math.isfinite(value):
             raise CharacterisationError(f"{name} is not finite")
         lines.append(f"{name} {value:.6g}")
-    # Written whole and then renamed, because a bench that shares the folder may read it.
+    # Written whole and then renamed, so that a run that stops while writing leaves no file for
+    # the other model bench to take.
     staged = Path(path).with_suffix(".partial")
     staged.write_text("\n".join(lines) + "\n")
     staged.replace(path)

@@ -116,8 +116,9 @@ Shorter tracking windows
    about 19 CPU minutes a corner. The corrected mean takes the first integrator's change of
    state over the window, so it is exact for an ideal integrator whatever the length, and the
    windows now hold 64 clocks. With si_integrator1 extracted and the guides that follow the
-   comparator's decision (note on the bitstream flop's late input), top took 603 s at tt against 1172 s for the deck with
-   200-clock windows, both beside four to six other runs.
+   comparator's decision (note on the bitstream flop's late input), top took 603 s at tt against
+   1172 s for the deck with 200-clock windows on 81a6c9a, both in `signoff sim
+   signoff/si_dsm.toml top --corner tt` beside four to six other runs.
 
    .. list-table::
       :header-rows: 1

@@ -100,8 +100,8 @@ steered side from its switch gates, y and yb, with its current read on the satur
 The kit flip-flops need short time steps through both clock edges, and the bitstream flop also
 through the comparator's decision after the falling edge (design review, rows 23, 24 and 26).
 The tracking windows hold 64 clocks. At tt they read 0.2337 and 0.1482 %FS in CI, against
-0.2354 and 0.1525 %FS over the 200-clock windows that the bench held before (note on top's
-time-step settings). `make crossings` also runs top at ff, 1.62 V, 85 C and at ss, 1.98 V,
+0.2354 and 0.1525 %FS over the 200-clock windows that the bench held in the CI run on 07c3a50
+(note on top's time-step settings), all with si_integrator1 extracted. `make crossings` also runs top at ff, 1.62 V, 85 C and at ss, 1.98 V,
 -40 C, where no clock disagrees either.
 
 The drawn first integrator passes DRC, LVS and extraction (62,000 um2, 3.4 pF of wiring) in
