@@ -117,16 +117,16 @@ $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 	@mkdir -p $(@D)
 	sed -e '/^[Cc]w[0-9]/d' $< > $@
 
-# The integrator bench for the drawn block. The headroom probes of si_integrator1 name schematic
-# devices that the extracted netlist numbers afresh, so they go. signoff/si_integrator1.toml
-# lists only the drawn cell, so its copy brings in the other blocks as plain subcircuits.
+# The integrator bench for the drawn block. Its headroom section reads replicas outside
+# si_integrator1, because the extracted netlist numbers the devices afresh, so no probe may name
+# one. signoff/si_integrator1.toml lists only the drawn cell, so its copy brings in the other
+# blocks as plain subcircuits.
 DRIVING_CELLS := bias_ref clock_phases current_dac si_integrator2 comparator
 
 $(BUILD)/benches/integrator.sp: benches/integrator.sp
 	@mkdir -p $(@D)
-	sed -e '/^save @m\.xint1\./d' -e '/^+ @m\.xint1\./d' \
-		-e '/^\* HEADROOM OF SI_INTEGRATOR1/,/^\.endc/{/^\.endc/!d;}' $< > $@
-	@! grep -q 'xint1\.xm' $@ || { echo "$@ still probes si_integrator1's devices"; rm -f $@; exit 1; }
+	cp $< $@
+	@! grep -q 'xint1\.xm' $@ || { echo "$@ probes si_integrator1's devices"; rm -f $@; exit 1; }
 
 $(BUILD)/layout/integrator.sp: $(BUILD)/benches/integrator.sp $(DRIVING_CELLS:%=$(BUILD)/subckt/%.spice)
 	@mkdir -p $(@D)
@@ -154,7 +154,8 @@ integrator-offset: netlists layout
 		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_offset.txt
 	cat $(BUILD)/records/integrator_offset.txt
 
-# Headroom of every main device of si_integrator1, on its schematic, at the three corners
+# Headroom of every main device of si_integrator1, on its schematic, at the three corners. The
+# integrator bench of make check prints the same margins for the drawn block.
 .PHONY: integrator-headroom
 integrator-headroom: netlists layout
 	@mkdir -p $(BUILD)/records

@@ -121,6 +121,66 @@ cw_v2n v2n 0 50f
 cw_y y 0 50f
 cw_yb yb 0 50f
 
+* HEADROOM REPLICAS OF SI_INTEGRATOR1
+* The extracted netlist numbers its devices afresh, so each main device of si_integrator1 has a
+* replica outside the block, of its finger size, on its terminal voltages through unity
+* buffers, supply and ports included. A replica's Vds minus Vdsat is the device's, on the
+* schematic and the drawn block alike, and the replicas load nothing.
+ehead_vbp head_vbp 0 xint1.vbp 0 1
+ehead_gga_out_p head_gga_out_p 0 xint1.gga_out_p 0 1
+ehead_vgg head_vgg 0 xint1.vgg 0 1
+ehead_gga_out_n head_gga_out_n 0 xint1.gga_out_n 0 1
+ehead_gap head_gap 0 xint1.gap 0 1
+ehead_xa head_xa 0 xint1.xa 0 1
+ehead_gan head_gan 0 xint1.gan 0 1
+ehead_gbp head_gbp 0 xint1.gbp 0 1
+ehead_xb head_xb 0 xint1.xb 0 1
+ehead_gbn head_gbn 0 xint1.gbn 0 1
+ehead_ibf head_ibf 0 xint1.ibf 0 1
+ehead_cmfb_gate head_cmfb_gate 0 xint1.cmfb_gate 0 1
+ehead_xc head_xc 0 xint1.xc 0 1
+ehead_sp head_sp 0 xint1.sp 0 1
+ehead_vsn head_vsn 0 xint1.vsn 0 1
+ehead_sn head_sn 0 xint1.sn 0 1
+ehead_vcn head_vcn 0 xint1.vcn 0 1
+ehead_rs head_rs 0 xint1.rs 0 1
+ehead_gs head_gs 0 xint1.gs 0 1
+ehead_vr head_vr 0 xint1.vr 0 1
+ehead_q head_q 0 xint1.q 0 1
+ehead_vdd head_vdd 0 vdd 0 1
+ehead_fb1p head_fb1p 0 fb1p 0 1
+ehead_fb1n head_fb1n 0 fb1n 0 1
+ehead_v1p head_v1p 0 v1p 0 1
+ehead_v1n head_v1n 0 v1n 0 1
+xhead_source_p head_fb1p head_vbp head_vdd head_vdd sky130_fd_pr__pfet_01v8 L=3 W=10.5 nf=1
+xhead_source_n head_fb1n head_vbp head_vdd head_vdd sky130_fd_pr__pfet_01v8 L=3 W=10.5 nf=1
+xhead_grounded_gate_p head_gga_out_p head_vgg head_fb1p head_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16
+xhead_grounded_gate_n head_gga_out_n head_vgg head_fb1n head_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16
+xhead_memory_a_p head_fb1p head_gap head_xa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+xhead_memory_a_n head_fb1n head_gan head_xa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+xhead_memory_b_p head_fb1p head_gbp head_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+xhead_memory_b_n head_fb1n head_gbn head_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+xhead_tail_a head_xa head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
+xhead_tail_b head_xb head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
+xhead_cmfb_p head_fb1p head_cmfb_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
+xhead_cmfb_n head_fb1n head_cmfb_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
+xhead_output_copy_p head_v1p head_gbp head_xc 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+xhead_output_copy_n head_v1n head_gbn head_xc 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1
+xhead_output_source_p head_v1p head_vbp head_vdd head_vdd sky130_fd_pr__pfet_01v8 L=3 W=10.5 nf=1
+xhead_output_source_n head_v1n head_vbp head_vdd head_vdd sky130_fd_pr__pfet_01v8 L=3 W=10.5 nf=1
+xhead_gga_sink_p head_sp head_vsn 0 0 sky130_fd_pr__nfet_01v8 L=6 W=1 nf=1
+xhead_gga_sink_n head_sn head_vsn 0 0 sky130_fd_pr__nfet_01v8 L=6 W=1 nf=1
+xhead_gga_cascode_p head_gga_out_p head_vcn head_sp 0 sky130_fd_pr__nfet_01v8 L=0.5 W=21 nf=7
+xhead_gga_cascode_n head_gga_out_n head_vcn head_sn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=21 nf=7
+xhead_shifter_sink_a head_xa head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=4 W=3 nf=1
+xhead_shifter_sink_b head_xb head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=4 W=3 nf=1
+xhead_copy_tail head_xc head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
+xhead_replica_sink head_rs head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
+xhead_gate_bias_sink head_gs head_ibf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1
+xhead_replica_source head_vr head_vbp head_vdd head_vdd sky130_fd_pr__pfet_01v8 L=3 W=10.5 nf=1
+xhead_replica_cascode head_vbp head_vgg head_vr head_vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16
+xhead_pseudo_load_source head_q head_vbp head_vdd head_vdd sky130_fd_pr__pfet_01v8 L=3 W=10.5 nf=1
+
 * Gear integration, because trapezoidal steps ring on the ammeter currents of the output
 * nodes by a few hundred nA at ff and read as transfer error.
 .options method=gear
@@ -128,22 +188,34 @@ cw_yb yb 0 50f
 .control
 set num_threads=1
 save i(vinp) i(vinn) i(vfbp) i(vfbn) i(vout_p) i(vout_n) i(vdd)
-save @m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xint1.xmgn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmgn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xint1.xmop.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xint1.xmon.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint1.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xint1.xmap.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmap.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xint1.xmta.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xhead_source_p.msky130_fd_pr__pfet_01v8[vds] @m.xhead_source_p.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xhead_source_n.msky130_fd_pr__pfet_01v8[vds] @m.xhead_source_n.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xhead_grounded_gate_p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xhead_grounded_gate_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xhead_grounded_gate_n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xhead_grounded_gate_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xhead_memory_a_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead_memory_a_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead_memory_a_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead_memory_a_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead_memory_b_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead_memory_b_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead_memory_b_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead_memory_b_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead_tail_a.msky130_fd_pr__nfet_01v8[vds] @m.xhead_tail_a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_tail_b.msky130_fd_pr__nfet_01v8[vds] @m.xhead_tail_b.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_cmfb_p.msky130_fd_pr__nfet_01v8[vds] @m.xhead_cmfb_p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_cmfb_n.msky130_fd_pr__nfet_01v8[vds] @m.xhead_cmfb_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_output_copy_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead_output_copy_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead_output_copy_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead_output_copy_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead_output_source_p.msky130_fd_pr__pfet_01v8[vds] @m.xhead_output_source_p.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xhead_output_source_n.msky130_fd_pr__pfet_01v8[vds] @m.xhead_output_source_n.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xhead_gga_sink_p.msky130_fd_pr__nfet_01v8[vds] @m.xhead_gga_sink_p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_gga_sink_n.msky130_fd_pr__nfet_01v8[vds] @m.xhead_gga_sink_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_gga_cascode_p.msky130_fd_pr__nfet_01v8[vds] @m.xhead_gga_cascode_p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_gga_cascode_n.msky130_fd_pr__nfet_01v8[vds] @m.xhead_gga_cascode_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_shifter_sink_a.msky130_fd_pr__nfet_01v8[vds] @m.xhead_shifter_sink_a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_shifter_sink_b.msky130_fd_pr__nfet_01v8[vds] @m.xhead_shifter_sink_b.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_copy_tail.msky130_fd_pr__nfet_01v8[vds] @m.xhead_copy_tail.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_replica_sink.msky130_fd_pr__nfet_01v8[vds] @m.xhead_replica_sink.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_gate_bias_sink.msky130_fd_pr__nfet_01v8[vds] @m.xhead_gate_bias_sink.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xhead_replica_source.msky130_fd_pr__pfet_01v8[vds] @m.xhead_replica_source.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xhead_replica_cascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xhead_replica_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xhead_pseudo_load_source.msky130_fd_pr__pfet_01v8[vds] @m.xhead_pseudo_load_source.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xint2.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 0.5n $&t_end uic
@@ -245,28 +317,38 @@ let margin_mv = 1e3*margin_second_xmon
 echo "vds_margin_second_output_source_n_mv = $&margin_mv"
 
 * HEADROOM OF SI_INTEGRATOR1
-* The extracted netlist numbers its devices afresh, so the Makefile writes the deck that judges
-* the drawn block without this section and its probes.
-* Vds minus Vdsat of each main device, the least value at the end of every half period of the
+* Vds minus Vdsat of each replica, the least value at the end of every half period of the
 * test clocks, 3 ns before p1 or p2 falls and the comparator latches, so the switching edges
-* do not count. The level shifters T_L are diodes, always saturated, and are left out.
-let headroom_xmpp = abs(@m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_xmpn = abs(@m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_xmgp = abs(@m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmgp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_xmgn = abs(@m.xint1.xmgn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmgn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_xmop = abs(@m.xint1.xmop.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmop.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_xmon = abs(@m.xint1.xmon.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xmon.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let headroom_xmap = abs(@m.xint1.xmap.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmap.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xman = abs(@m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xman.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmbp = abs(@m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmbp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmbn = abs(@m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmbn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmcp = abs(@m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmcp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmcn = abs(@m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint1.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let headroom_xmta = abs(@m.xint1.xmta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmta.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom_xmtb = abs(@m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmtb.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom_xmnp = abs(@m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmnp.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom_xmnn = abs(@m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xmnn.msky130_fd_pr__nfet_01v8[vdsat])
-foreach device xmpp xmpn xmgp xmgn xmap xman xmbp xmbn xmta xmtb xmnp xmnn xmcp xmcn xmop xmon
+* do not count. The level shifters T_L and the bias diodes are always saturated and are left out.
+let headroom_source_p = abs(@m.xhead_source_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead_source_p.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_source_n = abs(@m.xhead_source_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead_source_n.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_grounded_gate_p = abs(@m.xhead_grounded_gate_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhead_grounded_gate_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom_grounded_gate_n = abs(@m.xhead_grounded_gate_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhead_grounded_gate_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom_memory_a_p = abs(@m.xhead_memory_a_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhead_memory_a_p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_memory_a_n = abs(@m.xhead_memory_a_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhead_memory_a_n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_memory_b_p = abs(@m.xhead_memory_b_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhead_memory_b_p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_memory_b_n = abs(@m.xhead_memory_b_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhead_memory_b_n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_tail_a = abs(@m.xhead_tail_a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_tail_a.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_tail_b = abs(@m.xhead_tail_b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_tail_b.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_cmfb_p = abs(@m.xhead_cmfb_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_cmfb_p.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_cmfb_n = abs(@m.xhead_cmfb_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_cmfb_n.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_output_copy_p = abs(@m.xhead_output_copy_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhead_output_copy_p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_output_copy_n = abs(@m.xhead_output_copy_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xhead_output_copy_n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let headroom_output_source_p = abs(@m.xhead_output_source_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead_output_source_p.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_output_source_n = abs(@m.xhead_output_source_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead_output_source_n.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_gga_sink_p = abs(@m.xhead_gga_sink_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_gga_sink_p.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_gga_sink_n = abs(@m.xhead_gga_sink_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_gga_sink_n.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_gga_cascode_p = abs(@m.xhead_gga_cascode_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_gga_cascode_p.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_gga_cascode_n = abs(@m.xhead_gga_cascode_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_gga_cascode_n.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_shifter_sink_a = abs(@m.xhead_shifter_sink_a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_shifter_sink_a.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_shifter_sink_b = abs(@m.xhead_shifter_sink_b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_shifter_sink_b.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_copy_tail = abs(@m.xhead_copy_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_copy_tail.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_replica_sink = abs(@m.xhead_replica_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_replica_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_gate_bias_sink = abs(@m.xhead_gate_bias_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xhead_gate_bias_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_replica_source = abs(@m.xhead_replica_source.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead_replica_source.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_replica_cascode = abs(@m.xhead_replica_cascode.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhead_replica_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom_pseudo_load_source = abs(@m.xhead_pseudo_load_source.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead_pseudo_load_source.msky130_fd_pr__pfet_01v8[vdsat])
+foreach device source_p source_n grounded_gate_p grounded_gate_n memory_a_p memory_a_n memory_b_p memory_b_n tail_a tail_b cmfb_p cmfb_n output_copy_p output_copy_n output_source_p output_source_n gga_sink_p gga_sink_n gga_cascode_p gga_cascode_n shifter_sink_a shifter_sink_b copy_tail replica_sink gate_bias_sink replica_source replica_cascode pseudo_load_source
   let margin_$device = 10
   let k = 0
   repeat 20
@@ -278,39 +360,9 @@ foreach device xmpp xmpn xmgp xmgn xmap xman xmbp xmbn xmta xmtb xmnp xmnn xmcp 
     end
     let k = k + 1
   end
+  let margin_mv = 1e3*margin_$device
+  echo "vds_margin_{$device}_mv = $&margin_mv"
 end
-let margin_mv = 1e3*margin_xmpp
-echo "vds_margin_source_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmpn
-echo "vds_margin_source_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmgp
-echo "vds_margin_grounded_gate_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmgn
-echo "vds_margin_grounded_gate_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmap
-echo "vds_margin_memory_a_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xman
-echo "vds_margin_memory_a_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmbp
-echo "vds_margin_memory_b_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmbn
-echo "vds_margin_memory_b_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmta
-echo "vds_margin_tail_a_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmtb
-echo "vds_margin_tail_b_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmnp
-echo "vds_margin_cmfb_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmnn
-echo "vds_margin_cmfb_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmcp
-echo "vds_margin_output_copy_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmcn
-echo "vds_margin_output_copy_n_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmop
-echo "vds_margin_output_source_p_mv = $&margin_mv"
-let margin_mv = 1e3*margin_xmon
-echo "vds_margin_output_source_n_mv = $&margin_mv"
 .endc
 
 .end

@@ -62,10 +62,10 @@ esense_fbp sense_fbp_source 0 xdut.xcore.fb1p 0 1
 esense_fbn sense_fbn_source 0 xdut.xcore.fb1n 0 1
 vsense_bp sense_fbp_source sense_fbp 0
 vsense_bn sense_fbn_source sense_fbn 0
-xsense_bp sense_fbp sense_gbp sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
-xsense_bn sense_fbn sense_gbn sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
+xsense_bp sense_fbp sense_gbp sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=2 m=2
+xsense_bn sense_fbn sense_gbn sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=2 m=2
 
 * STEP GUIDES
 * Breakpoints every 0.5 ns from 0.2 to 1.7 ns after each clock edge, rising and falling, hold

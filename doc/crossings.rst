@@ -438,7 +438,7 @@ Rerun on the changed integrator
 -------------------------------
 
 We ran `make crossings` again after the integrator change (held CMFB gate, CMFB pair of 3/4,
-real loads in the benches). crossings/results.txt holds the lines of that run. Every case is
+real loads in the benches). crossings/results.txt held the lines of that run. Every case is
 still met except the integrator at ff_low, which now reads 1.069 % against the 1 % row. This case
 stands in the pending list of the sign-off configuration and is not mended yet. The tables above
 are from the run before the change.
@@ -449,7 +449,7 @@ Rerun on the extracted block
 Once si_integrator1 was judged extracted, we ran ``make crossings`` once more. The integrator
 and loops benches then simulate the drawn first integrator, extracted with its wiring
 capacitance, and the other blocks from their schematics. The 24 runs took 20.2 CPU minutes, two at
-a time beside up to six other ngspice runs. crossings/results.txt holds the lines of this run,
+a time beside up to six other ngspice runs. crossings/results.txt held the lines of this run,
 and the table below is taken from it. The tables further up are from the first run on the
 schematic and are kept for the headroom figures.
 
@@ -660,6 +660,89 @@ Every run gave its figures. Every row is met except integrator_error at ff_low, 
 other crossing at 1.62 V and 85 C. The common-mode stretch row of 60 degrees is met at every
 crossing.
 
+Rerun on the reworked core
+--------------------------
+
+After the integrator core was reworked for noise and headroom, we ran ``make crossings`` again
+on the drawn block. crossings/results.txt now holds the lines of that run, and the table below
+is taken from it and from the run folders. The tables further up are from the earlier runs. The
+integrator bench now also prints the margins of the drawn block, from replicas of its devices
+outside the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - integrator_error
+     - T_G margin
+     - Least margin, si_integrator1
+     - gga_phase_margin
+     - cmfb_phase_margin
+     - reference_startup
+   * - ss_hot
+     - 0.644 %
+     - 99 mV
+     - 58 mV (replica sink)
+     - 69.2 deg
+     - 87.1 deg
+     - 0.548 us
+   * - ss_cold_high
+     - 0.572 %
+     - 733 mV
+     - 62 mV (pseudo-load source)
+     - 68.0 deg
+     - 89.5 deg
+     - 0.370 us
+   * - ff_low
+     - 0.452 %
+     - 75 mV
+     - 68 mV (replica sink)
+     - 64.5 deg
+     - 84.9 deg
+     - 0.426 us
+   * - ff_cold_high
+     - 0.350 %
+     - 725 mV
+     - 72 mV (pseudo-load source)
+     - 63.5 deg
+     - 86.8 deg
+     - 0.299 us
+   * - ss_res_low
+     - 0.379 %
+     - 292 mV
+     - 66 mV (pseudo-load source)
+     - 65.1 deg
+     - 84.2 deg
+     - 0.455 us
+   * - ff_res_high
+     - 0.492 %
+     - 551 mV
+     - 79 mV (replica sink)
+     - 67.7 deg
+     - 87.7 deg
+     - 0.403 us
+   * - tt_res_low
+     - 0.322 %
+     - 352 mV
+     - 71 mV (replica sink)
+     - 64.6 deg
+     - 86.0 deg
+     - 0.379 us
+   * - tt_res_high
+     - 0.476 %
+     - 444 mV
+     - 76 mV (replica sink)
+     - 68.0 deg
+     - 87.8 deg
+     - 0.431 us
+
+Every run gave its figures and every row is met. The worst integrator case is ss_hot at
+0.644 %, and ff_low, the binding case of the first core at 1.278 %, reads 0.452 %. T_G keeps
+75 mV at ff_low. The output sources of si_integrator2, which the comparator loads, are not
+in the table: they keep less than 50 mV at several crossings and stand in the pending list.
+Top met every row that holds at ff_low and ss_cold_high, with no disagreeing clock, and read
+5.337 and 7.514 %FS of tracking error there.
+
 Top at two crossings
 --------------------
 
@@ -667,10 +750,11 @@ A top run at ff_low recorded one bit in 400 that was not the decision that the f
 steered, because the bitstream flop's input moved after the step guides had ended (note on the
 bitstream flop's late input). With the tracking windows cut to 64 clocks and the guides
 carried on through the comparator's decision, ``make crossings`` now runs top at ff_low and at
-ss_cold_high, the crossing that is slow and cold at the high supply. crossings/results.txt holds
-the lines of that run, in which the shorter benches gave the same figures as in the run above.
-Top simulates si_integrator1 extracted, like the integrator and loops benches.
-Top took 8.4 and 9.8 CPU minutes with one other run beside it.
+ss_cold_high, the crossing that is slow and cold at the high supply. The table below is from
+that run, on the first core, in which the shorter benches gave the same figures as in the run
+above. Top simulates si_integrator1 extracted, like the integrator and loops benches.
+Top took 8.4 and 9.8 CPU minutes with one other run beside it. On the reworked core it took
+8.3 and 10.3 CPU minutes, with up to six other runs beside it (previous section).
 
 .. list-table::
    :header-rows: 1

@@ -35,8 +35,10 @@ Findings
      - serious
      - LVT memory and PMOS devices. Floor of 1.38 V at typical, 1.23 V at ss, -40 C, 1.62 V and
        1.54 V at ff, 85 C, 1.62 V.
-     - integrator (Vds minus Vdsat of every main device, every corner, at least 84 mV); one
-       run of the integrator bench at ff, 85 C, 1.62 V outside CI
+     - integrator (Vds minus Vdsat of the probed devices at every corner). The 84 mV first
+       given here held for the probed devices only; an .op of the first core showed T_G at
+       87 mV and the tails at 84 mV at the crossings, the vbp cascode in triode at ff and the
+       bias sinks at 12 to 38 mV. Row 30 gives the reworked core's margins
    * - 3
      - Sampling switches at the memory-gate level are off at ss, -40 C, 1.62 V in every NMOS
        flavour, and a subthreshold switch wide enough for its on-resistance kicks about 37 mV onto
@@ -242,6 +244,61 @@ Findings
        the CI run on 3a34605.
      - top (bit_steering) at every corner, and at those two crossings in `make crossings`
        (crossings/results.txt); the note on the bitstream flop's late input
+
+   * - 27
+     - The sampled noise of the first integrator was 36, 30 and 44 nA at tt, ss and ff, against
+       21 nA in the noise budget, because the sum of the noise gm on the drain node was 5.4
+       times the memory's gm and gamma about 1.65, an excess factor near 9 and not 4.5. The
+       SNDR missed at ff (54.89 dB).
+     - serious
+     - The core reworked for noise: GGA sinks and CMFB sinks at gm/Id near 4.5, the memory at
+       Vov 0.2 V. The extracted block reads 19.7 to 27.6 nA, and the model 58.72 dB or more.
+     - model_sndr (sndr at every corner); the model SNDR note with the noise split after each
+       step
+   * - 28
+     - The GGA sinks and CMFB sinks ran at the tails' gm/Id of about 12 from the same mirror and
+       carried 43 % of the noise power, while their branches had 500 to 1190 mV spare.
+     - serious
+     - The GGA sinks are W/L 1/6 on their own reference diode (gm/Id 4.4), the CMFB sinks W/L
+       2/4 (gm/Id about 5). The CMFB keeps about 4 uA on p2, where the DAC takes 3.25 uA a leg.
+     - model_sndr; loops (common-mode margin in both phases); the CMFB phase-current note
+   * - 29
+     - The memory bias follows the reference while the states follow the DAC level, so the low
+       side of a pair carries least current at ss at the largest state. The 8 pF attempt failed
+       there, and the strong-inversion memory on 4.1 pF read 3.08 % at ss.
+     - serious
+     - T_P as a regular PMOS at L 3 and T_G at L 2, which hold the drain node against the
+       larger gate swing. The extracted block reads 0.41 to 0.66 % at tt, ss and ff.
+     - integrator (integrator_error at every corner), the integrator bench's states of
+       +-3.3 FS; the T_P conductance note
+   * - 30
+     - X was the difference of two device flavours (T_L LVT, T_N regular), 0.35 V at ff, 1.62 V,
+       85 C against 0.18 V at ss, so T_G had 87 to 122 mV at that crossing while the tails had
+       190 mV, and the vbp cascode was in triode at ff.
+     - serious
+     - T_L of the T_N flavour in weak inversion. X reads 0.21 V at ss and 0.33 V at ff,
+       1.62 V, 85 C, in an .op, and T_G keeps 76 mV there over the bench's test clocks. T_P
+       regular PMOS frees the vbp cascode. The least margin on the drawn block over tt, ss, ff
+       and the eight crossings is 57.6 mV, on the replica sink at ss, 85 C.
+     - integrator (margins of every main device of the drawn block, from replicas outside it);
+       `make crossings` (crossings/results.txt); the crossing headroom note
+   * - 31
+     - The sampling switches of pair A had 6.6 to 20.8 kOhm at ss, 1.62 V, -40 C, with R_on
+       times C_mem up to 83 ns against a fifth of the settling budget.
+     - moderate
+     - The strong-inversion memory raises the memory gates by about 0.1 V. At ss the switches
+       keep 166 to 239 mV of overdrive and 3.6 to 5.7 kOhm at +-3.3 FS, 15 to 23 ns with
+       4.1 pF.
+     - an .op of the noise deck at ss with pair A sampling, schematic, outside CI
+   * - 32
+     - The filtered bias line ibf coupled about 70 fF to nets that move with a supply step in
+       the drawn block (ib 15.7 fF), and gga_out_p coupled 4.9 fF to it against 1.3 fF for
+       gga_out_n.
+     - moderate
+     - ibf is routed as a shielded net like the memory gates. It now couples 26.5 fF in all to
+       other nets, 12.2 fF of it to the tail drains through the tails' own overlap, 1.9 fF to
+       ib, and 0.06 fF to each amplifier output.
+     - the extracted netlist of `signoff run signoff/si_integrator1.toml`; the layout notes
 
 Checked and holding
 -------------------

@@ -27,8 +27,8 @@ Each row sits in a tap ring: a substrate ring on vss around the NMOS rows, and a
 n-tap ring on vdd around the PMOS rows. Above each row runs a channel with one metal3 track for
 each net of that row, and every stub lands on its own net's track with a via2. A net that
 reaches more than one channel, and vss, join their tracks on a metal4 spine at the left of the
-rows. The four memory gates take the lowest tracks of each channel, and each of their tracks and
-spines has a vss track or spine on both sides. The capacitors' top plates drop on metal4 straps to their tracks in the top channel, and
+rows. The four memory gates and the filtered bias line ibf take the lowest tracks of each
+channel, and each of their tracks and spines has a vss track or spine on both sides. The capacitors' top plates drop on metal4 straps to their tracks in the top channel, and
 their bottom plates are one metal3 sheet tied to the vss spine.
 
 The bias filter resistor is six segments of 185 um in series, each with its own two heads, so
@@ -64,7 +64,7 @@ From the bottom up:
      - memory pairs A and B and the output copy, with the level shifters
    * - 4
      - substrate
-     - grounded-gate sinks and cascodes, the CMFB sinks
+     - grounded-gate sinks with their reference diode, cascodes, the CMFB sinks
    * - 5
      - substrate
      - bias branch, reset and CMFB switches with dummies between them
@@ -73,11 +73,14 @@ From the bottom up:
      - drain-node sources T_P of both legs
    * - 7
      - n-well
-     - grounded-gate transistors T_G, output sources, pseudo load
+     - grounded-gate transistors T_G, 16 fingers a leg, and the pseudo-load T_G replica
    * - 8
      - n-well
-     - sampling switches and their dummies, input and pseudo-load switches
+     - output sources and pseudo-load sources
    * - 9
+     - n-well
+     - sampling switches and their dummies, input and pseudo-load switches
+   * - 10
      - n-well
      - bias replicas, level-shifter sources, PMOS halves of the switches
    * - top
@@ -88,8 +91,10 @@ Matching
 --------
 
 - The memory transistors of pairs A and B and the output copy share one row, in two groups of
-  ten fingers, A B C B A on the P leg then A B C B A on the N leg, so each device's centroid
+  five fingers, A B C B A on the P leg then A B C B A on the N leg, so each device's centroid
   lies at the middle of its group. A dummy closes each end of the row.
+- The reference diode of the grounded-gate sinks sits among the P leg's four sink fingers, at
+  the same length.
 - The tails follow the same pattern, A B C B A six times, which is symmetric about the row's
   centre, so the two 12-finger tails and the 6-finger copy tail share one centroid, with a dummy
   at each end.
@@ -113,18 +118,17 @@ Results
    * - LVS (Magic and netgen)
      - match
    * - Area
-     - 62,013 um2 (241 um by 257 um)
+     - 71,237 um2 (244 um by 292 um)
    * - Wiring capacitance, C only
-     - 3,434 fF in all. No coupling into a memory gate from a signal net exceeds 3.3 fF
+     - 4,457 fF in all. No coupling into a memory gate from a signal net exceeds 1.9 fF
    * - Planted fault (via to the bottom-plate sheet left out)
      - caught by LVS
 
 The integrator bench on the extracted block, driven and loaded by the schematics of
 clock_phases, bias_ref, current_dac, si_integrator2 and the comparator, gives the figures below
-with no mismatch samples. The extracted column is from ``signoff sim signoff/si_dsm.toml
-integrator --corner tt,ss,ff``, where si_integrator1 has its layout. The schematic column is the
-same bench at tt with ``--schematic``, which simulates the netlist that the layout is matched
-against, without estimated wire loads. It was run with two MFC devices, before the change below.
+with no mismatch samples. They come from ``signoff run signoff/si_integrator1.toml`` on the
+reworked core, and the schematic column from the same bench deck at tt on the schematic
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -136,30 +140,63 @@ against, without estimated wire loads. It was run with two MFC devices, before t
      - Schematic, tt
      - Limit
    * - Transfer error
-     - 0.548 %
-     - 0.773 %
-     - 0.546 %
-     - 0.365 %
+     - 0.409 %
+     - 0.661 %
+     - 0.417 %
+     - 0.220 %
      - at most 1 %
    * - State loss
-     - 0.214 %
-     - 0.266 %
-     - 0.225 %
-     - 0.136 %
+     - 0.106 %
+     - 0.142 %
+     - 0.140 %
+     -
      -
    * - Input offset
-     - -0.021 %
-     - -0.002 %
-     - -0.057 %
-     - 0.008 %
+     - -0.012 %
+     - -0.031 %
+     - -0.040 %
+     - 0.006 %
      -
 
 The first drawing read 0.876 % at tt. Its memory gates picked up a few fF from the amplifier
 outputs and from each other, which the failure note "Layout: memory gates coupled to the
-amplifier outputs" traces and mends. With two MFC devices the mended drawing read 0.498, 0.657
-and 0.458 %. The eight devices that the supply-step note asks for cost 0.05 to 0.12 % of that.
-What remains at tt comes mostly from couplings of the gates to the drain nodes and the tail
-nodes, which are the same on both legs.
+amplifier outputs" traces and mends. The drawing of the first core read 0.548, 0.773 and
+0.546 % at tt, ss and ff.
+
+Filtered bias line
+------------------
+
+ibf feeds every tail, sink and bias branch, so a supply step coupled onto it reaches every
+current at once. It is routed as a shielded net. Its extracted coupling to nets other than vss,
+from the netlist that ``signoff run signoff/si_integrator1.toml`` extracts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First core (CI run on 3a34605)
+     - Reworked core
+   * - ib
+     - 15.7 fF
+     - 1.9 fF
+   * - la
+     - 9.1 fF
+     - 0.1 fF
+   * - sn, sp
+     - 6.1 fF, 4.9 fF
+     - under 0.1 fF
+   * - xa, xb, xc
+     - 5.9, 5.9, 3.5 fF
+     - 6.1, 6.1, 3.1 fF
+   * - gga_out_p, gga_out_n
+     - 4.9 fF, 1.3 fF
+     - 0.06 fF, 0.06 fF
+   * - all other nets
+     - 70.2 fF
+     - 26.5 fF
+
+What remains on xa, xb and xc is the gate-to-drain overlap of the tails themselves, which the
+shield cannot reach.
 
 Open items
 ----------

@@ -6,29 +6,31 @@ set devices {
     MIB    nfet     3     2     2      ib          ib         vss
     MFN    nfetlvt  0.42  0.15  1      ib          rst        ibf
     MFC    nfet     20    20    8      vss         ibf        vss
-    MRC    nfetlvt  5     0.5   1      vbp         ib         rs
-    MRP    nfet     3     2     1      rs          ibf        vss
-    MCD    nfet     1     4     1      vcn         vcn        vss
-    MGC    nfetlvt  5     0.5   4      vgg         ib         gs
+    MRC    nfetlvt  5     0.5   16     vbp         ib         rs
+    MRP    nfet     3     2     4      rs          ibf        vss
+    MCD    nfet     1     14    1      vcn         vcn        vss
+    MGC    nfetlvt  5     0.5   16     vgg         ib         gs
     MRG    nfet     3     2     4      gs          ibf        vss
-    MPR    pfetlvt  6.05  2     1      vr          vbp        vdd
-    MGR    pfetlvt  5     1     1      vbp         vgg        vr
-    MCB    pfetlvt  7     2     1      vcn         vbp        vdd
-    MGB    pfetlvt  1     2     3      vgg         vgg        vdd
-    MPP    pfetlvt  7     2     20     fbp         vbp        vdd
-    MPN    pfetlvt  7     2     20     fbn         vbp        vdd
-    MGP    pfetlvt  5     1     6      gga_out_p   vgg        fbp
-    MGN    pfetlvt  5     1     6      gga_out_n   vgg        fbn
-    MSP    nfet     3     2     6      sp          ibf        vss
-    MSN    nfet     3     2     6      sn          ibf        vss
+    MSR    nfet     1     6     1      vsn         vsn        vss
+    MPR    pfet     10.5  3     4      vr          vbp        vdd
+    MGR    pfetlvt  10    2     16     vbp         vgg        vr
+    MCB    pfet     10.5  3     1      vcn         vbp        vdd
+    MSB    pfet     10.5  3     1      vsn         vbp        vdd
+    MGB    pfetlvt  1     2     6      vgg         vgg        vdd
+    MPP    pfet     10.5  3     19     fbp         vbp        vdd
+    MPN    pfet     10.5  3     19     fbn         vbp        vdd
+    MGP    pfetlvt  10    2     16     gga_out_p   vgg        fbp
+    MGN    pfetlvt  10    2     16     gga_out_n   vgg        fbn
+    MSP    nfet     1     6     4      sp          vsn        vss
+    MSN    nfet     1     6     4      sn          vsn        vss
     MUP    nfet     3     0.5   7      gga_out_p   vcn        sp
     MUN    nfet     3     0.5   7      gga_out_n   vcn        sn
-    MAP    nfetlvt  5     2     4      fbp         gap        xa
-    MAN    nfetlvt  5     2     4      fbn         gan        xa
-    MBP    nfetlvt  5     2     4      fbp         gbp        xb
-    MBN    nfetlvt  5     2     4      fbn         gbn        xb
-    MCP    nfetlvt  5     2     2      outp        gbp        xc
-    MCN    nfetlvt  5     2     2      outn        gbn        xc
+    MAP    nfetlvt  3     2     2      fbp         gap        xa
+    MAN    nfetlvt  3     2     2      fbn         gan        xa
+    MBP    nfetlvt  3     2     2      fbp         gbp        xb
+    MBN    nfetlvt  3     2     2      fbn         gbn        xb
+    MCP    nfetlvt  3     2     1      outp        gbp        xc
+    MCN    nfetlvt  3     2     1      outn        gbn        xc
     MWAP   pfetlvt  3     0.35  2      gap         p1b        gga_out_p
     MWBP   pfetlvt  3     0.35  2      gbp         p2b        gga_out_p
     MWAN   pfetlvt  3     0.35  2      gan         p1b        gga_out_n
@@ -41,19 +43,19 @@ set devices {
     MJP    pfetlvt  3     0.35  7      q           p2db       inp
     MIN    pfetlvt  3     0.35  7      fbn         p1db       inn
     MJN    pfetlvt  3     0.35  7      q           p2db       inn
-    MNP    nfet     3     4     1      fbp         cmfb_gate  vss
-    MNN    nfet     3     4     1      fbn         cmfb_gate  vss
-    MOP    pfetlvt  7     2     3      outp        vbp        vdd
-    MON    pfetlvt  7     2     3      outn        vbp        vdd
+    MNP    nfet     2     4     1      fbp         cmfb_gate  vss
+    MNN    nfet     2     4     1      fbn         cmfb_gate  vss
+    MOP    pfet     10.5  3     3      outp        vbp        vdd
+    MON    pfet     10.5  3     3      outn        vbp        vdd
     MTA    nfet     3     2     12     xa          ibf        vss
     MTB    nfet     3     2     12     xb          ibf        vss
     MTC    nfet     3     2     6      xc          ibf        vss
-    MLA    nfetlvt  3     1     1      la          la         xa
-    MLB    nfetlvt  3     1     1      lb          lb         xb
-    MLC    nfetlvt  1     1     1      lc          lc         xc
-    MLPA   pfetlvt  3.5   2     2      la          vbp        vdd
-    MLPB   pfetlvt  3.5   2     2      lb          vbp        vdd
-    MLPC   pfetlvt  3.5   2     1      lc          vbp        vdd
+    MLA    nfet     6     1     4      la          la         xa
+    MLB    nfet     6     1     4      lb          lb         xb
+    MLC    nfet     6     1     2      lc          lc         xc
+    MLPA   pfet     5.25  3     2      la          vbp        vdd
+    MLPB   pfet     5.25  3     2      lb          vbp        vdd
+    MLPC   pfet     5.25  3     1      lc          vbp        vdd
     MLNA   nfet     3     4     2      xa          ibf        vss
     MLNB   nfet     3     4     2      xb          ibf        vss
     MLNC   nfet     3     4     1      xc          ibf        vss
@@ -65,8 +67,8 @@ set devices {
     MXB    nfetlvt  1     0.15  1      gbp         rst        gbn
     MXPA   pfetlvt  1     0.35  1      gap         rstb       gan
     MXPB   pfetlvt  1     0.35  1      gbp         rstb       gbn
-    MQ     pfetlvt  7     2     2      q           vbp        vdd
-    MH     pfetlvt  7     1     1      vss         vgg        q
+    MQ     pfet     10.5  3     2      q           vbp        vdd
+    MH     pfetlvt  10    2     4      vss         vgg        q
     MRN    nfet     1     0.15  1      rstb        rst        vss
     MRI    pfet     1     0.15  1      rstb        rst        vdd
 }
@@ -92,25 +94,27 @@ set rows {
     {n {d:MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA
         MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA MTA MTB MTC MTB MTA d:MTA
         MLNA MLNB MLNC MLNB MLNA}}
-    {n {d:MAP MAP MBP MCP MBP MAP MAN MBN MCN MBN MAN MAP MBP MCP MBP MAP MAN MBN MCN MBN MAN d:MAP
-        MLA MLC MLB}}
-    {n {d:MSP MSP MSP MSP MSP MSP MSP MUP MUP MUP MUP MUP MUP MUP MNP
-        | MNN MUN MUN MUN MUN MUN MUN MUN MSN MSN MSN MSN MSN MSN d:MSN}}
-    {n {MIB MIB MFN MRC MRP MCD MGC MGC MGC MGC MRG MRG MRG MRG MKA MKB d:MXA MXA d:MXA MXB d:MXA MRN}}
-    {p {d:MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP
-        | MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN d:MPN}}
-    {p {d:MOP MOP MOP MOP MGP MGP MGP MGP MGP MGP MQ MH
-        | MQ MGN MGN MGN MGN MGN MGN MON MON MON d:MON}}
+    {n {d:MAP MAP MBP MCP MBP MAP MAN MBN MCN MBN MAN d:MAP MLA MLB MLC MLB MLA MLA MLB MLC MLB MLA}}
+    {n {d:MSP MSP MSP MSR MSP MSP MUP MUP MUP MUP MUP MUP MUP MNP
+        | MNN MUN MUN MUN MUN MUN MUN MUN MSN MSN MSN MSN d:MSN}}
+    {n {MIB MIB MFN MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRC MRP MRP MRP MRP MCD MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC MGC
+        MRG MRG MRG MRG MKA MKB d:MXA MXA d:MXA MXB d:MXA MRN}}
+    {p {d:MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP MPP
+        | MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN MPN d:MPN}}
+    {p {d:MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MGP MH MH MGR MGR MGR MGR MGR MGR MGR MGR
+        | MGR MGR MGR MGR MGR MGR MGR MGR MH MH MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN MGN d:MGN}}
+    {p {d:MOP MOP MOP MOP MQ | MQ MON MON MON d:MON}}
     {p {MDAP r:MWAP MWBP r:MWBP MWAP d:MWAP MDBP MIP MIP MIP MIP MIP MIP MIP MJP MJP MJP MJP MJP MJP MJP
         | MJN MJN MJN MJN MJN MJN MJN MIN MIN MIN MIN MIN MIN MIN MDBN d:MWAN MWAN r:MWBN MWBN r:MWAN MDAN}}
-    {p {MPR MGR MCB MGB MGB MGB MLPA MLPB MLPC MLPB MLPA MKPA MKPB d:MXPA MXPA d:MXPA MXPB d:MXPA MRI}}
+    {p {MPR MPR MSB MCB MPR MPR MGB MGB MGB MGB MGB MGB MLPA MLPB MLPC MLPB MLPA MKPA MKPB d:MXPA MXPA d:MXPA MXPB d:MXPA MRI}}
 }
 
 set ports {vdd vss inp inn fbp fbn outp outn p1 p1b p2 p2b p1d p1db p2d p2db rst ib}
 
-# Memory gates. Their tracks and spines have a vss shield on each side, because a few fF
-# from a neighbouring wire onto one gate of a pair reads as transfer error.
-set quiet_nets {gap gan gbp gbn}
+# Memory gates and the filtered bias line. Their tracks and spines have a vss shield on each
+# side, because a few fF from a neighbouring wire onto one gate of a pair reads as transfer
+# error, and a supply step coupled onto ibf moves every tail and sink at once.
+set quiet_nets {gap gan gbp gbn ibf}
 
 # PITCHES
 set unit_gap 0.27

@@ -23,97 +23,109 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=ibf}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
 T {W/L 20/20 x8: MOS filter capacitor, about 28 pF, so that the tail steps of a supply edge move ibf little. With RF about 40 us} 980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MRC W=5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MRC W=80 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=ib}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 lab=rs}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
-T {W/L 5/0.5: LVT cascode on ib, holds MRP drain near 0.15 V so vbp moving with vdd stays off the filtered line} 1480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MRP W=3 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 80/0.5 nf 16: LVT cascode on ib in weak inversion, so MRP keeps about 70 mV over Vdsat and vbp moving with vdd stays off the filtered line} 1480 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MRP W=3 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=rs}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=ibf}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=vss}
-T {W/L 3/2: one unit into the replica branch, on the filtered line so T_P tracks the tails} 1980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MPR W=6.05 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 3/2 x4: four units into the replica branch, on the filtered line so T_P tracks the tails. Four units, so vbp slews into place within the reset at ss and the T_P copy carries half the mismatch of one} 1980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MPR W=10.5 L=3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l21 lab=vr}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l24 lab=vdd}
-T {W/L 6.05/2: T_P replica, W 6.05 instead of 7 so T_P keeps 67 uA with MRP at 0.15 V of Vds} 2480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MGR W=5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 10.5/3 x4: T_P replica, four T_P units carrying the four MRP units} 2480 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MGR W=160 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l26 lab=vgg}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l27 lab=vr}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l28 lab=vdd}
-T {W/L 5/1: T_G replica, holds the T_P replica at the drain-node voltage so T_P copies the unit exactly} 2980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 0 0 0 {name=MCB W=7 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 160/2 nf 16: T_G replica at the T_G density, holds the T_P replica at the drain-node voltage so T_P copies the units} 2980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MCB W=10.5 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l29 lab=vcn}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l32 lab=vdd}
-T {W/L 7/2: one unit into the cascode bias diode} 3480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCD W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 10.5/3: one T_P unit into the cascode bias diode} 3480 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCD W=1 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=vcn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=vcn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l36 lab=vss}
-T {W/L 1/4: cascode bias diode, six times the unit density} -20 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MGC W=20 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 1/14: cascode bias diode, long so that vcn holds the I_G sinks about 0.1 V over Vdsat} -20 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MGC W=80 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l37 lab=vgg}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l38 lab=ib}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l39 lab=gs}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l40 lab=vss}
-T {W/L 20/0.5 nf 4: LVT cascode on ib, four MRC fingers, keeps the vgg step off the filtered line} 480 350 0 0 0.2 0.2 {}
+T {W/L 80/0.5 nf 16: LVT cascode on ib in weak inversion, so MRG keeps about 70 mV over Vdsat and the vgg step stays off the filtered line} 480 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MRG W=3 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l41 lab=gs}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l42 lab=ibf}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l44 lab=vss}
 T {W/L 3/2 x4: four units into the GGA gate diode, on the filtered line} 980 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MGB W=1 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MGB W=1 L=2 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l45 lab=vgg}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l46 lab=vgg}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l48 lab=vdd}
-T {W/L 1/2 x3: narrow GGA gate diode, three fingers, sets the drain nodes 0.34 V below vdd} 1480 350 0 0 0.2 0.2 {}
+T {W/L 1/2 x6: GGA gate diode, six fingers, sets the drain nodes about 0.27 V below vdd at tt} 1480 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MSR W=1 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l336 lab=vsn}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l337 lab=vsn}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l338 lab=vss}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l339 lab=vss}
+T {W/L 1/6: I_G reference diode at the I_G density, its own line so the sinks run at gm/Id near 4} 1980 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 300 0 0 {name=MSB W=10.5 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 270 0 1 {name=l340 lab=vdd}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l341 lab=vbp}
+C {devices/lab_pin.sym} 2520 330 0 1 {name=l342 lab=vsn}
+C {devices/lab_pin.sym} 2520 300 0 1 {name=l343 lab=vdd}
+T {W/L 10.5/3: one T_P unit into the I_G reference diode, so I_G follows T_P} 2480 350 0 0 0.2 0.2 {}
 T {LEG P} -40 640 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPP W=7 L=2 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPP W=10.5 L=3 nf=1 mult=19 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l49 lab=fbp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l52 lab=vdd}
-T {W/L 7/2 x20: T_P, 20 units, 67 uA = 2J + I_G + CMFB, Vov 0.19 V} -20 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MGP W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 10.5/3 x19: T_P, 58 uA = 2J + I_G + CMFB at tt. Regular PMOS, so that its replica cascode MGR stays saturated at ff, 85 C} -20 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MGP W=160 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l53 lab=gga_out_p}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l54 lab=vgg}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l55 lab=fbp}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l56 lab=vdd}
-T {W/L 30/1 nf 6: T_G, grounded gate, 18.6 uA, L 1 for an intrinsic gain near 60} 480 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MSP W=3 L=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {W/L 160/2 nf 16: T_G, grounded gate, 12.3 uA, L 2 for an intrinsic gain near 100 and wide for a Vdsat near 0.1 V} 480 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MSP W=1 L=6 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l57 lab=sp}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l58 lab=ibf}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l58 lab=vsn}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l60 lab=vss}
-T {W/L 3/2 x6: I_G, six units, 18.6 uA} 980 850 0 0 0.2 0.2 {}
+T {W/L 1/6 x4: I_G, four reference units, 12.3 uA at gm/Id 4.4, so the sink adds little noise} 980 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MUP W=21 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l61 lab=gga_out_p}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l62 lab=vcn}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l63 lab=sp}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l64 lab=vss}
 T {W/L 21/0.5 nf 7: I_G cascode, keeps the GGA output conductance off the memory gate} 1480 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 800 0 0 {name=MAP W=5 L=2 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 800 0 0 {name=MAP W=3 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 770 0 1 {name=l65 lab=fbp}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l66 lab=gap}
 C {devices/lab_pin.sym} 2020 830 0 1 {name=l67 lab=xa}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l68 lab=vss}
-T {W/L 5/2 x4: memory A, four fingers, J 18.6 uA at Vov 0.09 V, so the gate swing and the GGA error stay small} 1980 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 800 0 0 {name=MBP W=5 L=2 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 3/2 x2: memory A, two fingers, J 18.8 uA at Vov 0.2 V. Strong inversion trades gm for a lower sampled noise} 1980 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 800 0 0 {name=MBP W=3 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 770 0 1 {name=l69 lab=fbp}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l70 lab=gbp}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l71 lab=xb}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l72 lab=vss}
-T {W/L 5/2 x4: memory B, same as A, holds -v} 2480 850 0 0 0.2 0.2 {}
+T {W/L 3/2 x2: memory B, same as A, holds -v} 2480 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 800 0 0 {name=MWAP W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 830 0 1 {name=l73 lab=gap}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l74 lab=p1b}
@@ -150,61 +162,61 @@ C {devices/lab_pin.sym} 1480 1100 0 0 {name=l94 lab=p2db}
 C {devices/lab_pin.sym} 1520 1070 0 1 {name=l95 lab=inp}
 C {devices/lab_pin.sym} 1520 1100 0 1 {name=l96 lab=vdd}
 T {W/L 21/0.35 nf 7: input to the pseudo load on p2d} 1480 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=MNP W=3 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=MNP W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1070 0 1 {name=l97 lab=fbp}
 C {devices/lab_pin.sym} 1980 1100 0 0 {name=l98 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2020 1130 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2020 1100 0 1 {name=l100 lab=vss}
-T {W/L 3/4: CMFB sink T_N, about 11 uA. W/L 0.75 keeps X near 0.25 V, and 12 um2 give about 1 mV sigma Vt} 1980 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1100 0 0 {name=MCP W=5 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/4: CMFB sink T_N, about 7 uA with pair A sampling and 4 uA on p2, where the DAC takes 3.25 uA a leg. Same flavour as T_L, so X follows the tails' saturation voltage} 1980 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1100 0 0 {name=MCP W=3 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1070 0 1 {name=l101 lab=outp}
 C {devices/lab_pin.sym} 2480 1100 0 0 {name=l102 lab=gbp}
 C {devices/lab_pin.sym} 2520 1130 0 1 {name=l103 lab=xc}
 C {devices/lab_pin.sym} 2520 1100 0 1 {name=l104 lab=vss}
-T {W/L 5/2 x2: output copy of memory B, two of its four fingers} 2480 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1100 0 0 {name=MOP W=7 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 3/2: output copy of memory B, one of its two fingers} 2480 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1100 0 0 {name=MOP W=10.5 L=3 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1130 0 1 {name=l105 lab=outp}
 C {devices/lab_pin.sym} 2980 1100 0 0 {name=l106 lab=vbp}
 C {devices/lab_pin.sym} 3020 1070 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 3020 1100 0 1 {name=l108 lab=vdd}
-T {W/L 7/2 x3: output common-mode source, three units, half the copy tail} 2980 1150 0 0 0.2 0.2 {}
+T {W/L 10.5/3 x3: output common-mode source, three T_P units, half the copy tail} 2980 1150 0 0 0.2 0.2 {}
 T {LEG N} -40 1440 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MPN W=7 L=2 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPN W=10.5 L=3 nf=1 mult=19 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l109 lab=fbn}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l110 lab=vbp}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l112 lab=vdd}
-T {W/L 7/2 x20: T_P, 20 units, 67 uA = 2J + I_G + CMFB, Vov 0.19 V} -20 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1600 0 0 {name=MGN W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 10.5/3 x19: T_P, 58 uA = 2J + I_G + CMFB at tt. Regular PMOS, so that its replica cascode MGR stays saturated at ff, 85 C} -20 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1600 0 0 {name=MGN W=160 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1630 0 1 {name=l113 lab=gga_out_n}
 C {devices/lab_pin.sym} 480 1600 0 0 {name=l114 lab=vgg}
 C {devices/lab_pin.sym} 520 1570 0 1 {name=l115 lab=fbn}
 C {devices/lab_pin.sym} 520 1600 0 1 {name=l116 lab=vdd}
-T {W/L 30/1 nf 6: T_G, grounded gate, 18.6 uA, L 1 for an intrinsic gain near 60} 480 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MSN W=3 L=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {W/L 160/2 nf 16: T_G, grounded gate, 12.3 uA, L 2 for an intrinsic gain near 100 and wide for a Vdsat near 0.1 V} 480 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MSN W=1 L=6 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1570 0 1 {name=l117 lab=sn}
-C {devices/lab_pin.sym} 980 1600 0 0 {name=l118 lab=ibf}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l118 lab=vsn}
 C {devices/lab_pin.sym} 1020 1630 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1020 1600 0 1 {name=l120 lab=vss}
-T {W/L 3/2 x6: I_G, six units, 18.6 uA} 980 1650 0 0 0.2 0.2 {}
+T {W/L 1/6 x4: I_G, four reference units, 12.3 uA at gm/Id 4.4, so the sink adds little noise} 980 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=MUN W=21 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1570 0 1 {name=l121 lab=gga_out_n}
 C {devices/lab_pin.sym} 1480 1600 0 0 {name=l122 lab=vcn}
 C {devices/lab_pin.sym} 1520 1630 0 1 {name=l123 lab=sn}
 C {devices/lab_pin.sym} 1520 1600 0 1 {name=l124 lab=vss}
 T {W/L 21/0.5 nf 7: I_G cascode, keeps the GGA output conductance off the memory gate} 1480 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=MAN W=5 L=2 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=MAN W=3 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1570 0 1 {name=l125 lab=fbn}
 C {devices/lab_pin.sym} 1980 1600 0 0 {name=l126 lab=gan}
 C {devices/lab_pin.sym} 2020 1630 0 1 {name=l127 lab=xa}
 C {devices/lab_pin.sym} 2020 1600 0 1 {name=l128 lab=vss}
-T {W/L 5/2 x4: memory A, four fingers, J 18.6 uA at Vov 0.09 V, so the gate swing and the GGA error stay small} 1980 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1600 0 0 {name=MBN W=5 L=2 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 3/2 x2: memory A, two fingers, J 18.8 uA at Vov 0.2 V. Strong inversion trades gm for a lower sampled noise} 1980 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1600 0 0 {name=MBN W=3 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1570 0 1 {name=l129 lab=fbn}
 C {devices/lab_pin.sym} 2480 1600 0 0 {name=l130 lab=gbn}
 C {devices/lab_pin.sym} 2520 1630 0 1 {name=l131 lab=xb}
 C {devices/lab_pin.sym} 2520 1600 0 1 {name=l132 lab=vss}
-T {W/L 5/2 x4: memory B, same as A, holds -v} 2480 1650 0 0 0.2 0.2 {}
+T {W/L 3/2 x2: memory B, same as A, holds -v} 2480 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1600 0 0 {name=MWAN W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1630 0 1 {name=l133 lab=gan}
 C {devices/lab_pin.sym} 2980 1600 0 0 {name=l134 lab=p1b}
@@ -241,24 +253,24 @@ C {devices/lab_pin.sym} 1480 1900 0 0 {name=l154 lab=p2db}
 C {devices/lab_pin.sym} 1520 1870 0 1 {name=l155 lab=inn}
 C {devices/lab_pin.sym} 1520 1900 0 1 {name=l156 lab=vdd}
 T {W/L 21/0.35 nf 7: input to the pseudo load on p2d} 1480 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1900 0 0 {name=MNN W=3 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1900 0 0 {name=MNN W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1870 0 1 {name=l157 lab=fbn}
 C {devices/lab_pin.sym} 1980 1900 0 0 {name=l158 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2020 1930 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 2020 1900 0 1 {name=l160 lab=vss}
-T {W/L 3/4: CMFB sink T_N, about 11 uA. W/L 0.75 keeps X near 0.25 V, and 12 um2 give about 1 mV sigma Vt} 1980 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1900 0 0 {name=MCN W=5 L=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/4: CMFB sink T_N, about 7 uA with pair A sampling and 4 uA on p2, where the DAC takes 3.25 uA a leg. Same flavour as T_L, so X follows the tails' saturation voltage} 1980 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1900 0 0 {name=MCN W=3 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1870 0 1 {name=l161 lab=outn}
 C {devices/lab_pin.sym} 2480 1900 0 0 {name=l162 lab=gbn}
 C {devices/lab_pin.sym} 2520 1930 0 1 {name=l163 lab=xc}
 C {devices/lab_pin.sym} 2520 1900 0 1 {name=l164 lab=vss}
-T {W/L 5/2 x2: output copy of memory B, two of its four fingers} 2480 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1900 0 0 {name=MON W=7 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 3/2: output copy of memory B, one of its two fingers} 2480 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1900 0 0 {name=MON W=10.5 L=3 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1930 0 1 {name=l165 lab=outn}
 C {devices/lab_pin.sym} 2980 1900 0 0 {name=l166 lab=vbp}
 C {devices/lab_pin.sym} 3020 1870 0 1 {name=l167 lab=vdd}
 C {devices/lab_pin.sym} 3020 1900 0 1 {name=l168 lab=vdd}
-T {W/L 7/2 x3: output common-mode source, three units, half the copy tail} 2980 1950 0 0 0.2 0.2 {}
+T {W/L 10.5/3 x3: output common-mode source, three T_P units, half the copy tail} 2980 1950 0 0 0.2 0.2 {}
 T {PAIR A} -40 2240 0 0 0.6 0.6 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MTA W=3 L=2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l169 lab=xa}
@@ -266,18 +278,18 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l170 lab=ibf}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l172 lab=vss}
 T {W/L 3/2 x12: T_2J, twelve units, 2J 37.5 uA at Vds 0.27 V} -20 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2400 0 0 {name=MLA W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2400 0 0 {name=MLA W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2370 0 1 {name=l173 lab=la}
 C {devices/lab_pin.sym} 480 2400 0 0 {name=l174 lab=la}
 C {devices/lab_pin.sym} 520 2430 0 1 {name=l175 lab=xa}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l176 lab=vss}
-T {W/L 3/1: T_L level shifter, near weak inversion, sets X 0.27 V above vss} 480 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2400 0 0 {name=MLPA W=3.5 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 6/1 x4: T_L level shifter, four fingers, the T_N flavour in weak inversion, sets X about 0.29 V above vss at tt} 480 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MLPA W=5.25 L=3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2430 0 1 {name=l177 lab=la}
 C {devices/lab_pin.sym} 980 2400 0 0 {name=l178 lab=vbp}
 C {devices/lab_pin.sym} 1020 2370 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 1020 2400 0 1 {name=l180 lab=vdd}
-T {W/L 3.5/2 x2: T_LP, two half-width fingers, 4.1 uA into the level shifter} 980 2450 0 0 0.2 0.2 {}
+T {W/L 5.25/3 x2: T_LP, two half-width T_P fingers, 3.4 uA into the level shifter} 980 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2400 0 0 {name=MLNA W=3 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2370 0 1 {name=l181 lab=xa}
 C {devices/lab_pin.sym} 1480 2400 0 0 {name=l182 lab=ibf}
@@ -315,18 +327,18 @@ C {devices/lab_pin.sym} -20 3200 0 0 {name=l202 lab=ibf}
 C {devices/lab_pin.sym} 20 3230 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l204 lab=vss}
 T {W/L 3/2 x12: T_2J, twelve units, 2J 37.5 uA at Vds 0.27 V} -20 3250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 3200 0 0 {name=MLB W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3200 0 0 {name=MLB W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3170 0 1 {name=l205 lab=lb}
 C {devices/lab_pin.sym} 480 3200 0 0 {name=l206 lab=lb}
 C {devices/lab_pin.sym} 520 3230 0 1 {name=l207 lab=xb}
 C {devices/lab_pin.sym} 520 3200 0 1 {name=l208 lab=vss}
-T {W/L 3/1: T_L level shifter, near weak inversion, sets X 0.27 V above vss} 480 3250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 3200 0 0 {name=MLPB W=3.5 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 6/1 x4: T_L level shifter, four fingers, the T_N flavour in weak inversion, sets X about 0.29 V above vss at tt} 480 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3200 0 0 {name=MLPB W=5.25 L=3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3230 0 1 {name=l209 lab=lb}
 C {devices/lab_pin.sym} 980 3200 0 0 {name=l210 lab=vbp}
 C {devices/lab_pin.sym} 1020 3170 0 1 {name=l211 lab=vdd}
 C {devices/lab_pin.sym} 1020 3200 0 1 {name=l212 lab=vdd}
-T {W/L 3.5/2 x2: T_LP, two half-width fingers, 4.1 uA into the level shifter} 980 3250 0 0 0.2 0.2 {}
+T {W/L 5.25/3 x2: T_LP, two half-width T_P fingers, 3.4 uA into the level shifter} 980 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MLNB W=3 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3170 0 1 {name=l213 lab=xb}
 C {devices/lab_pin.sym} 1480 3200 0 0 {name=l214 lab=ibf}
@@ -364,36 +376,36 @@ C {devices/lab_pin.sym} -20 4000 0 0 {name=l234 lab=ibf}
 C {devices/lab_pin.sym} 20 4030 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 20 4000 0 1 {name=l236 lab=vss}
 T {W/L 3/2 x6: copy tail, six units, half of T_2J for a = 0.5} -20 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 4000 0 0 {name=MLC W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4000 0 0 {name=MLC W=6 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3970 0 1 {name=l237 lab=lc}
 C {devices/lab_pin.sym} 480 4000 0 0 {name=l238 lab=lc}
 C {devices/lab_pin.sym} 520 4030 0 1 {name=l239 lab=xc}
 C {devices/lab_pin.sym} 520 4000 0 1 {name=l240 lab=vss}
-T {W/L 1/1: copy level-shifter dummy, so the copy pair carries the same T_LP minus T_LN error as pair B} 480 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 4000 0 0 {name=MLPC W=3.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 6/1 x2: copy level-shifter dummy at the T_L density, so the copy pair carries the same T_LP minus T_LN error as pair B} 480 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4000 0 0 {name=MLPC W=5.25 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 4030 0 1 {name=l241 lab=lc}
 C {devices/lab_pin.sym} 980 4000 0 0 {name=l242 lab=vbp}
 C {devices/lab_pin.sym} 1020 3970 0 1 {name=l243 lab=vdd}
 C {devices/lab_pin.sym} 1020 4000 0 1 {name=l244 lab=vdd}
-T {W/L 3.5/2: copy T_LP dummy, same fingers as T_LP, scaled to the copy} 980 4050 0 0 0.2 0.2 {}
+T {W/L 5.25/3: copy T_LP dummy, same fingers as T_LP, scaled to the copy} 980 4050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 4000 0 0 {name=MLNC W=3 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3970 0 1 {name=l245 lab=xc}
 C {devices/lab_pin.sym} 1480 4000 0 0 {name=l246 lab=ibf}
 C {devices/lab_pin.sym} 1520 4030 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 1520 4000 0 1 {name=l248 lab=vss}
 T {W/L 3/4: copy T_LN dummy, same fingers as T_LN, scaled to the copy} 1480 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4000 0 0 {name=MQ W=7 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 4000 0 0 {name=MQ W=10.5 L=3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 4030 0 1 {name=l249 lab=q}
 C {devices/lab_pin.sym} 1980 4000 0 0 {name=l250 lab=vbp}
 C {devices/lab_pin.sym} 2020 3970 0 1 {name=l251 lab=vdd}
 C {devices/lab_pin.sym} 2020 4000 0 1 {name=l252 lab=vdd}
-T {W/L 7/2 x2: pseudo-load source} 1980 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 4000 0 0 {name=MH W=7 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 10.5/3 x2: pseudo-load source, two T_P units} 1980 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 4000 0 0 {name=MH W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 4030 0 1 {name=l253 lab=vss}
 C {devices/lab_pin.sym} 2480 4000 0 0 {name=l254 lab=vgg}
 C {devices/lab_pin.sym} 2520 3970 0 1 {name=l255 lab=q}
 C {devices/lab_pin.sym} 2520 4000 0 1 {name=l256 lab=vdd}
-T {W/L 7/1: pseudo-load T_G replica, same density as T_G} 2480 4050 0 0 0.2 0.2 {}
+T {W/L 40/2 nf 4: pseudo-load T_G replica, near the T_G density} 2480 4050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 4000 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 3970 0 1 {name=l257 lab=rstb}
 C {devices/lab_pin.sym} 2980 4000 0 0 {name=l258 lab=rst}
@@ -410,19 +422,19 @@ T {MEMORY CAPACITORS} -40 4640 0 0 0.6 0.6 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4800 0 0 {name=CAP model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 4770 0 1 {name=l265 lab=gap}
 C {devices/lab_pin.sym} 0 4830 0 1 {name=l266 lab=vss}
-T {W/L 44/44 MIM, about 4 pF: memory capacitor for the kT/C budget} -20 4850 0 0 0.2 0.2 {}
+T {W/L 44/44 MIM, about 4.1 pF: memory capacitor, with the memory gm a time constant near 25 ns} -20 4850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 4800 0 0 {name=CAN model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 4770 0 1 {name=l267 lab=gan}
 C {devices/lab_pin.sym} 500 4830 0 1 {name=l268 lab=vss}
-T {W/L 44/44 MIM, about 4 pF: memory capacitor for the kT/C budget} 480 4850 0 0 0.2 0.2 {}
+T {W/L 44/44 MIM, about 4.1 pF: memory capacitor, with the memory gm a time constant near 25 ns} 480 4850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4800 0 0 {name=CBP model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 4770 0 1 {name=l269 lab=gbp}
 C {devices/lab_pin.sym} 1000 4830 0 1 {name=l270 lab=vss}
-T {W/L 44/44 MIM, about 4 pF: memory capacitor for the kT/C budget} 980 4850 0 0 0.2 0.2 {}
+T {W/L 44/44 MIM, about 4.1 pF: memory capacitor, with the memory gm a time constant near 25 ns} 980 4850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4800 0 0 {name=CBN model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 4770 0 1 {name=l271 lab=gbn}
 C {devices/lab_pin.sym} 1500 4830 0 1 {name=l272 lab=vss}
-T {W/L 44/44 MIM, about 4 pF: memory capacitor for the kT/C budget} 1480 4850 0 0 0.2 0.2 {}
+T {W/L 44/44 MIM, about 4.1 pF: memory capacitor, with the memory gm a time constant near 25 ns} 1480 4850 0 0 0.2 0.2 {}
 T {BIAS LINE FILTER} -40 5140 0 0 0.6 0.6 {}
 T {The tails, GGA sinks and reference branches mirror the filtered line ibf, because the bias current from ib moves for about 100 ns after a supply step} -40 5200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 5300 0 0 {name=RF1 L=185 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -539,6 +551,9 @@ C {devices/lab_pin.sym} 900 6930 0 1 {name=lw31b lab=vss}
 C {devices/capa.sym} 1200 6900 0 0 {name=Cw32 m=1 value=5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1200 6870 0 1 {name=lw32a lab=rf5}
 C {devices/lab_pin.sym} 1200 6930 0 1 {name=lw32b lab=vss}
+C {devices/capa.sym} 1500 6900 0 0 {name=Cw33 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 6870 0 0 {name=l344 lab=vsn}
+C {devices/lab_pin.sym} 1500 6930 0 0 {name=l345 lab=vss}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 80 0 0 {name=p3 lab=inp}

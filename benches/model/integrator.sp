@@ -224,14 +224,14 @@ vsense_ap sense_fbp sense_ap 0
 vsense_an sense_fbn sense_an 0
 vsense_bp sense_fbp sense_bp 0
 vsense_bn sense_fbn sense_bn 0
-xsense_ap sense_ap sense_gap sense_xa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
-xsense_an sense_an sense_gan sense_xa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
-xsense_bp sense_bp sense_gbp sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
-xsense_bn sense_bn sense_gbn sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
+xsense_ap sense_ap sense_gap sense_xa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=2 m=2
+xsense_an sense_an sense_gan sense_xa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=2 m=2
+xsense_bp sense_bp sense_gbp sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=2 m=2
+xsense_bn sense_bn sense_gbn sense_xb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=2 m=2
 
 * Gear integration, because trapezoidal steps ring on the ammeter currents.
 .options method=gear klu

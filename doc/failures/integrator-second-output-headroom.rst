@@ -35,5 +35,11 @@ Results
    the comparator's decision is not close. A lower comparator input level, or a second unit
    of shortfall, would give the rest.
 
+   With the reworked core, doubling MOP, MON and their bias diode MOB (22 and 4 units) for a
+   lower Vdsat gave 45, 65 and 19 mV at tt, ss and ff. But the comparator's characterisation in
+   model_sndr then failed at ss, with the comparator deciding -1 at +8.2 nA and +1 at -27.6 nA,
+   so the 11 units on their first width stay, and the margin stands in the pending list.
+
 Run
-   Integrator bench at tt, ss and ff with the comparator loading si_integrator2.
+   Integrator bench at tt, ss and ff with the comparator loading si_integrator2, and
+   `signoff sim signoff/si_dsm.toml model_sndr --corner tt,ss,ff` for the doubled sources.

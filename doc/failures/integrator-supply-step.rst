@@ -247,12 +247,44 @@ DAC bias filter
    We did not run the filter at ff, nor the integrator, reference at tt and ff, or loops
    benches, with the filter.
 
+Reworked core
+   The rework of the integrator core for noise and headroom (model SNDR note) moved the step
+   the wrong way. Over the bench's 8 extracted samples:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Core
+        - ss
+        - ff
+      * - First core, CI run on 3a34605
+        - 0.480 to 0.713 %FS
+        - 0.343 to 0.481 %FS
+      * - Reworked core, replica branch of one unit
+        - 1.03 to 29.7 %FS
+        - 0.58 to 0.79 %FS
+      * - Reworked core, replica branch of four units
+        - 0.71 to 0.83 %FS
+        - 0.58 to 0.70 %FS
+
+   The second row came from vbp still settling when the test clocks began (the note on vbp's
+   slew at ss). With four replica units the shift is mostly a lasting error after the steps
+   within p2 at +-2.7 FS, 0.4 to 0.7 %FS, and it is there without mismatch too: a plain copy of
+   sample 1 at ss with mismatch off and the integrators' schematics read 0.551 %FS. Three
+   changes made little difference in that copy: a 10 pF capacitor from vgg to vdd
+   (0.600 %FS), T_P at 20 units with T_N at W/L 3/4 for more CMFB current on p2 (0.557 %FS),
+   and the I_G reference diode fed from ibf through a PMOS mirror in place of vbp
+   (0.523 %FS). None is adopted. We have not traced which path carries the steps within p2 in
+   the reworked core. The unfiltered DAC bias is the one that the next step addresses.
+
 Next step for the DAC
    The filter capacitor must not load the diode during start-up. A smaller MFC, near 2 pF, with a
    longer RF keeps the filter time and lets the bias slew in under 0.5 us. Any figure should come
    from the bench's own run, in its compatibility mode.
 
 Run
+   The reworked core's rows come from `signoff sim signoff/si_dsm.toml supply_step` at ss and ff
+   with 8 samples, and the three changes from plain ngspice copies of its ss sample 1 deck.
    supply_step bench at ss with 8 mismatch samples, extracted si_integrator1, schematic
    current_dac, with and without the filter (signoff sim signoff/si_dsm.toml supply_step
    --corner ss --samples 8 -j 3). Reference bench at tt, ss and ff with the filter. Plain

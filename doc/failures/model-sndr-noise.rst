@@ -86,10 +86,64 @@ What would meet the row
    diode to five units gave T_G back 52 mV there but left T_P 73 to 83 mV. The transfer error
    was then 1.263 % at ss and 3.681 % at ff, 1.62 V, 85 C, so that was not kept either.
 
-   Meeting the row therefore needs room for about 130 mV between the drain node and the memory
-   gate at every corner and crossing. It belongs with the rework of the core's headroom: X made
-   to track the tails' saturation voltage, and a T_P replica that holds the CMFB current near
-   5 uA. The row stands in the pending list until then.
+Fix
+   We reworked the core for noise and headroom together, in three steps, each run on hand-edited
+   copies of the schematic netlist through the noise deck with every device's contribution
+   printed, an .op at zero and +-3.3 FS, and the integrator bench deck.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - GGA sinks
+        - T_P
+        - Memory pairs
+        - CMFB sinks
+        - T_G
+        - Noise, tt / ff
+      * - First design
+        - 36.5 %
+        - 19.8 %
+        - 34.1 %
+        - 5.6 %
+        - 3.5 %
+        - 37.6 / 45.3 nA
+      * - 1: GGA and CMFB sinks at gm/Id near 4.5, X from one flavour
+        - 15.0 %
+        - 27.3 %
+        - 49.3 %
+        - 2.6 %
+        - 5.0 %
+        - 30.8 / 36.8 nA
+      * - 2 and 3: memory at Vov 0.2 V, T_P regular PMOS, T_G at L 2
+        - 10.8 %
+        - 32.9 %
+        - 44.9 %
+        - 6.7 %
+        - 4.2 %
+        - 24.0 / 28.1 nA
+
+   The shares are of the gate noise of pair A sampling at tt, and the noise is pair A's, all on
+   the schematic. Step 1 moved the GGA
+   sinks to W/L 1/6 on their own reference diode (12.3 uA at gm/Id 4.4) and made T_L of the
+   T_N flavour, which brought X from 0.35 to 0.25 V at ff, 1.62 V, 85 C and gave T_G about
+   130 mV back there. Step 2 put the memory at W/L 3/2 in two units (Vov 0.2 V, 164 uA/V at
+   18.8 uA). On 4.1 pF that read 21.5 nA at tt, but the integrator bench read 1.80 % at tt and
+   3.08 % at ss, because the strong-inversion gate swing meets the drain-node conductance of
+   T_P through the GGA's finite gain (the T_P conductance note). Step 3 made T_P and its copies
+   regular PMOS at L 3 and T_G L 2, which took the bench to 0.16 to 0.54 % at tt, ss, ff and
+   ff, 1.62 V, 85 C. The CMFB then needed more current on p2 and the replica branch four units
+   (notes on the CMFB phase current and on vbp's slew). Degenerating T_P
+   with the poly resistor was not needed for 30 nA, and at ff, 1.62 V, 85 C there is no room
+   left for its drop.
+
+   The extracted block now reads 22.8 / 24.0 nA at tt, 19.7 / 20.9 nA at ss and
+   26.6 / 27.6 nA at ff (phase A / B, signoff sim model_sndr, before the CI run), and the model
+   reads 60.07, 61.29 and 58.72 dB. The T_P note gives the CI run's figures.
+
+   The 62 dB stretch needs about 18.5 nA. The best figure here is 19.7 nA at ss and 27.6 nA at
+   ff. T_P and the memory pairs now carry three quarters of the noise power, and both would
+   need more overdrive than the 1.62 V stack has at ff, 85 C, so the rework stops here.
 
 Run
    `signoff sim signoff/si_dsm.toml model_sndr --corner tt` (ss, ff), and
