@@ -278,12 +278,12 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l170 lab=ibf}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l172 lab=vss}
 T {W/L 3/2 x12: T_2J, twelve units, 2J 37.5 uA at Vds 0.27 V} -20 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2400 0 0 {name=MLA W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2400 0 0 {name=MLA W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2370 0 1 {name=l173 lab=la}
 C {devices/lab_pin.sym} 480 2400 0 0 {name=l174 lab=la}
 C {devices/lab_pin.sym} 520 2430 0 1 {name=l175 lab=xa}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l176 lab=vss}
-T {W/L 6/1 x4: T_L level shifter, four fingers, the T_N flavour in weak inversion, sets X about 0.29 V above vss at tt} 480 2450 0 0 0.2 0.2 {}
+T {W/L 6/1: T_L level shifter, the T_N flavour in weak inversion, sets X about 0.25 V above vss at tt. One finger, not the four of si_integrator1, because with four the comparator that this block drives decided against the sign of its input at ss} 480 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MLPA W=5.25 L=3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2430 0 1 {name=l177 lab=la}
 C {devices/lab_pin.sym} 980 2400 0 0 {name=l178 lab=vbp}
@@ -327,12 +327,12 @@ C {devices/lab_pin.sym} -20 3200 0 0 {name=l202 lab=ibf}
 C {devices/lab_pin.sym} 20 3230 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l204 lab=vss}
 T {W/L 3/2 x12: T_2J, twelve units, 2J 37.5 uA at Vds 0.27 V} -20 3250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3200 0 0 {name=MLB W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3200 0 0 {name=MLB W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3170 0 1 {name=l205 lab=lb}
 C {devices/lab_pin.sym} 480 3200 0 0 {name=l206 lab=lb}
 C {devices/lab_pin.sym} 520 3230 0 1 {name=l207 lab=xb}
 C {devices/lab_pin.sym} 520 3200 0 1 {name=l208 lab=vss}
-T {W/L 6/1 x4: T_L level shifter, four fingers, the T_N flavour in weak inversion, sets X about 0.29 V above vss at tt} 480 3250 0 0 0.2 0.2 {}
+T {W/L 6/1: T_L level shifter, the T_N flavour in weak inversion, sets X about 0.25 V above vss at tt. One finger, not the four of si_integrator1, because with four the comparator that this block drives decided against the sign of its input at ss} 480 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 3200 0 0 {name=MLPB W=5.25 L=3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3230 0 1 {name=l209 lab=lb}
 C {devices/lab_pin.sym} 980 3200 0 0 {name=l210 lab=vbp}
@@ -376,12 +376,12 @@ C {devices/lab_pin.sym} -20 4000 0 0 {name=l234 lab=ibf}
 C {devices/lab_pin.sym} 20 4030 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 20 4000 0 1 {name=l236 lab=vss}
 T {W/L 3/2 x12: copy tail, twelve units, equal to T_2J for c = 1} -20 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 4000 0 0 {name=MLC W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4000 0 0 {name=MLC W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3970 0 1 {name=l237 lab=lc}
 C {devices/lab_pin.sym} 480 4000 0 0 {name=l238 lab=lc}
 C {devices/lab_pin.sym} 520 4030 0 1 {name=l239 lab=xc}
 C {devices/lab_pin.sym} 520 4000 0 1 {name=l240 lab=vss}
-T {W/L 6/1 x4: copy level-shifter dummy at the T_L density, so the copy pair carries the same T_LP minus T_LN error as pair B} 480 4050 0 0 0.2 0.2 {}
+T {W/L 6/1: copy level-shifter dummy at the T_L density, so the copy pair carries the same T_LP minus T_LN error as pair B} 480 4050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 4000 0 0 {name=MLPC W=5.25 L=3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 4030 0 1 {name=l241 lab=lc}
 C {devices/lab_pin.sym} 980 4000 0 0 {name=l242 lab=vbp}
