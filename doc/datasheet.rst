@@ -87,8 +87,8 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 Characteristics
 ---------------
 
-Every figure comes from the CI run of `.ci/run` on commit 3a34605 named in the README. Against
-the run on 07c3a50 only the model agreement and the tracking error moved (README, Results). In the Source column, "extracted" means that
+Every figure comes from the CI run of `.ci/run` on commit 782b560 named in the README, the first
+on the reworked integrator core. In the Source column, "extracted" means that
 si_integrator1 is its extracted layout and the other blocks are schematics with junction areas
 and estimated wire loads. "Model" figures come from the real-number model, whose parameters are
 simulated at the same corner on the extracted block. "Logic" figures come from Icarus or from
@@ -106,21 +106,21 @@ the stock OpenROAD flow.
    * - SNDR at -6 dBFS, 2 kHz (dB)
      - at least 56, stretch 62
      - model
-     - 56.39
-     - 58.02
-     - 54.89 (missed)
+     - 60.02
+     - 61.26
+     - 58.69
    * - Model DC transfer against transistors (%FS)
      - at most 1
      - model, extracted
-     - 0.065
-     - 0.173
-     - 0.200
+     - 0.038
+     - 0.385
+     - 0.167
    * - DC tracking error at +-40 % FS (%FS)
      - at most 2 at tt, 15 elsewhere
      - extracted
-     - 0.234
-     - 7.10
-     - 5.53
+     - 0.107
+     - 7.30
+     - 5.95
    * - Clocks with a bit unlike the steered decision
      - 0
      - extracted
@@ -138,37 +138,37 @@ the stock OpenROAD flow.
      - extracted
      - \-
      - \-
-     - 0.664
+     - 0.294
    * - Supply current while converting (mA)
      - at most 0.8 at tt
      - extracted
-     - 0.481
+     - 0.465
      - \-
      - \-
    * - Integrator transfer error (%)
      - at most 1
      - extracted
-     - 0.548
-     - 0.773
-     - 0.546
+     - 0.387
+     - 0.741
+     - 0.413
    * - Output shift after a 100 mV supply step, 8 samples (%FS)
      - at most 0.5 at ss and ff
      - extracted
      - \-
-     - 0.480 to 0.713 (missed)
-     - 0.343 to 0.481
+     - 0.707 to 0.828 (missed)
+     - 0.584 to 0.706 (missed)
    * - Grounded-gate loop phase margin (deg)
      - at least 45
      - schematic
-     - 64.0
-     - 66.0
-     - 61.2
+     - 66.3
+     - 68.3
+     - 64.2
    * - Common-mode loop phase margin (deg)
      - at least 45, stretch 60
      - schematic
-     - 86.1
-     - 91.0
-     - 83.5
+     - 86.9
+     - 86.3
+     - 86.0
    * - Reference start-up (us)
      - at most 4
      - schematic
@@ -197,11 +197,12 @@ the stock OpenROAD flow.
 The sequencer's slack comes from the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners of sky130_fd_sc_hd, which the flow script times itself.
 
-Two rows are not met. The SNDR misses at ff because the sampled noise of the first integrator
-is about twice its budget (note on the model SNDR). The supply step misses at ss on six of eight
-samples (note on the integrator's supply step). The sampled noise is an estimate from .noise,
-not a periodic noise analysis. The first integrator's transfer error over mismatch, 0.76 to
-3.27 % over 8 samples at tt, is not a row of CI.
+One row is not met. The supply step misses at ss and ff on every sample, more than on the
+first core (note on the integrator's supply step). The sampled noise of the first integrator is
+22.9, 19.7 and 26.7 nA a sampling event on phase A at tt, ss and ff, an estimate from .noise and
+not a periodic noise analysis. The first integrator's transfer error over mismatch, 1.50 to
+3.17 % over 8 samples at tt, is not a row of CI, and the model's SNDR at ff over 8 mismatch
+samples read 58.53 to 58.95 dB.
 
 Curves
 ------
@@ -234,6 +235,4 @@ ff with the extracted si_integrator1. Six samples at ss cross the limit.
 Layout of si_integrator1.
 
 The plots are drawn by `make plots` (si_dsm/plots.py and si_dsm/model_plots.py) from the run
-folders of the CI run of `.ci/run` on commit 3a34605, and the layout by layout/plot_layout.py.
-The spectrum and supply-step plots drawn from that run equal the ones drawn from the run on
-07c3a50, byte for byte.
+folders of the CI run of `.ci/run` on commit 782b560, and the layout by layout/plot_layout.py.

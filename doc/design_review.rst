@@ -231,7 +231,9 @@ Findings
        One bench runs on each core.
      - the CI run on 3a34605, 22.8 minutes and 132.5 CPU minutes on 8 cores with top at 8.2
        at most a corner (README, CPU time); the model note, the note on top's time-step
-       settings and the note on the supply-step bench's maximum step
+       settings and the note on the supply-step bench's maximum step. On the reworked core the
+       CI run on 782b560 took 30.1 minutes and 180.9 CPU minutes, over both limits again
+       (pending list, ci_budget)
    * - 26
      - The top run at ff, 1.62 V, 85 C recorded one bit in 400 that was not the decision the
        DAC steered. The bitstream flop's slave latch flipped in a single 0.52 ns step while y
@@ -252,7 +254,8 @@ Findings
        SNDR missed at ff (54.89 dB).
      - serious
      - The core reworked for noise: GGA sinks and CMFB sinks at gm/Id near 4.5, the memory at
-       Vov 0.2 V. The extracted block reads 19.7 to 27.6 nA, and the model 58.72 dB or more.
+       Vov 0.2 V. The extracted block reads 19.7 to 27.8 nA, and the model 58.69 dB or more
+       in the CI run on 782b560, where the memory-capacitor fault is caught.
      - model_sndr (sndr at every corner); the model SNDR note with the noise split after each
        step
    * - 28
@@ -268,7 +271,8 @@ Findings
        there, and the strong-inversion memory on 4.1 pF read 3.08 % at ss.
      - serious
      - T_P as a regular PMOS at L 3 and T_G at L 2, which hold the drain node against the
-       larger gate swing. The extracted block reads 0.41 to 0.66 % at tt, ss and ff.
+       larger gate swing. The extracted block reads 0.39 to 0.74 % at tt, ss and ff in the CI
+       run on 782b560, and 0.32 to 0.64 % at the eight crossings.
      - integrator (integrator_error at every corner), the integrator bench's states of
        +-3.3 FS; the T_P conductance note
    * - 30
@@ -295,9 +299,9 @@ Findings
        the drawn block (ib 15.7 fF), and gga_out_p coupled 4.9 fF to it against 1.3 fF for
        gga_out_n.
      - moderate
-     - ibf is routed as a shielded net like the memory gates. It now couples 26.5 fF in all to
-       other nets, 12.2 fF of it to the tail drains through the tails' own overlap, 1.9 fF to
-       ib, and 0.06 fF to each amplifier output.
+     - ibf is routed as a shielded net like the memory gates. It now couples 30.6 fF in all to
+       other nets, 22.6 fF of it to the drains of the tails and bias sinks through their own
+       overlap, 2.3 fF to ib, and 0.06 fF to each amplifier output.
      - the extracted netlist of `signoff run signoff/si_integrator1.toml`; the layout notes
 
 Checked and holding

@@ -118,17 +118,16 @@ Results
    * - LVS (Magic and netgen)
      - match
    * - Area
-     - 71,237 um2 (244 um by 292 um)
+     - 71,921 um2 (245 um by 294 um)
    * - Wiring capacitance, C only
-     - 4,457 fF in all. No coupling into a memory gate from a signal net exceeds 1.9 fF
+     - 4,939 fF in all. No coupling into a memory gate from a signal net exceeds 1.9 fF
    * - Planted fault (via to the bottom-plate sheet left out)
      - caught by LVS
 
 The integrator bench on the extracted block, driven and loaded by the schematics of
 clock_phases, bias_ref, current_dac, si_integrator2 and the comparator, gives the figures below
-with no mismatch samples. They come from ``signoff run signoff/si_integrator1.toml`` on the
-reworked core, and the schematic column from the same bench deck at tt on the schematic
-netlist.
+with no mismatch samples. They come from the CI run on 782b560, and the schematic column from
+the same bench deck at tt on the schematic netlist, run by hand.
 
 .. list-table::
    :header-rows: 1
@@ -140,22 +139,22 @@ netlist.
      - Schematic, tt
      - Limit
    * - Transfer error
-     - 0.409 %
-     - 0.661 %
-     - 0.417 %
-     - 0.220 %
+     - 0.387 %
+     - 0.741 %
+     - 0.413 %
+     - 0.160 %
      - at most 1 %
    * - State loss
-     - 0.106 %
-     - 0.142 %
-     - 0.140 %
+     - 0.104 %
+     - 0.138 %
+     - 0.133 %
      -
      -
    * - Input offset
-     - -0.012 %
-     - -0.031 %
-     - -0.040 %
-     - 0.006 %
+     - -0.029 %
+     - -0.075 %
+     - -0.053 %
+     - 0.007 %
      -
 
 The first drawing read 0.876 % at tt. Its memory gates picked up a few fF from the amplifier
@@ -178,7 +177,7 @@ from the netlist that ``signoff run signoff/si_integrator1.toml`` extracts:
      - Reworked core
    * - ib
      - 15.7 fF
-     - 1.9 fF
+     - 2.3 fF
    * - la
      - 9.1 fF
      - 0.1 fF
@@ -191,12 +190,16 @@ from the netlist that ``signoff run signoff/si_integrator1.toml`` extracts:
    * - gga_out_p, gga_out_n
      - 4.9 fF, 1.3 fF
      - 0.06 fF, 0.06 fF
+   * - rs, gs
+     - 0.9 fF, 3.9 fF
+     - 3.7 fF, 3.7 fF
    * - all other nets
      - 70.2 fF
-     - 26.5 fF
+     - 30.6 fF
 
-What remains on xa, xb and xc is the gate-to-drain overlap of the tails themselves, which the
-shield cannot reach.
+What remains on xa, xb, xc, rs and gs is the gate-to-drain overlap of the tails and bias sinks
+themselves, which the shield cannot reach. The figures are from the CI run on d5db140, whose
+layout the later commits keep.
 
 Open items
 ----------

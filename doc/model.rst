@@ -77,9 +77,8 @@ and -0.39841 to +0.39739 and -0.39824 of the DAC level, and the figure from 0.06
 Results
 -------
 
-The figures below come from the CI run on 3a34605, with si_integrator1 extracted. sndr_db and the
-block figures equal those of the run on 07c3a50. model_error_pct moved from 0.061, 0.227 and
-0.220 %FS there, because model_dc's model now runs without noise.
+The figures below come from the CI run on 782b560, the first on the reworked integrator core,
+with si_integrator1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -89,17 +88,17 @@ block figures equal those of the run on 07c3a50. model_error_pct moved from 0.06
      - ss
      - ff
    * - sndr_db (model)
-     - 56.39
-     - 58.02
-     - 54.89
+     - 60.02
+     - 61.26
+     - 58.69
    * - model_error_pct (model against transistors)
-     - 0.065
-     - 0.173
-     - 0.200
+     - 0.038
+     - 0.385
+     - 0.167
    * - sampled noise a sampling event, A and B (nA, estimate)
-     - 36.4, 35.3
-     - 29.7, 29.2
-     - 43.6, 41.6
+     - 22.9, 24.1
+     - 19.7, 21.0
+     - 26.7, 27.8
    * - DAC level (uA)
      - 6.497
      - 5.474
@@ -109,8 +108,9 @@ block figures equal those of the run on 07c3a50. model_error_pct moved from 0.06
      - 19
      - 19
 
-The SNDR misses its 56 dB row at ff, because the sampled noise is about twice the budget (note
-on the model SNDR). With the noise set to zero the model reads 79.9 dB at tt, so the error
-surfaces of the drawn integrator cost little. The planted memory-capacitor fault raises the A
-phase's noise estimate from 36 to 184 nA at tt, and model_sndr reads 41.3 dB with it in a
-patched copy run by hand. signoff cannot judge that fault while the row misses at ff.
+The SNDR row is met at every corner since the integrator core was reworked for noise (note on
+the model SNDR); on the first core it read 56.39, 58.02 and 54.89 dB with 36, 30 and 44 nA of
+sampled noise. With the noise set to zero the first core's model read 79.9 dB at tt, so the
+error surfaces of the drawn integrator cost little. The planted memory-capacitor fault raises
+the A phase's noise estimate to 91 to 115 nA, and signoff judges it in CI, where model_sndr
+read 48.3 to 49.0 dB with it.

@@ -263,9 +263,9 @@ Reworked core
       * - Reworked core, replica branch of one unit
         - 1.03 to 29.7 %FS
         - 0.58 to 0.79 %FS
-      * - Reworked core, replica branch of four units
-        - 0.71 to 0.83 %FS
-        - 0.58 to 0.70 %FS
+      * - Reworked core, replica branch of four units, CI run on 782b560
+        - 0.707 to 0.828 %FS
+        - 0.584 to 0.706 %FS
 
    The second row came from vbp still settling when the test clocks began (the note on vbp's
    slew at ss). With four replica units the shift is mostly a lasting error after the steps

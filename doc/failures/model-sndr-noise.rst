@@ -137,9 +137,12 @@ Fix
    with the poly resistor was not needed for 30 nA, and at ff, 1.62 V, 85 C there is no room
    left for its drop.
 
-   The extracted block now reads 22.8 / 24.0 nA at tt, 19.7 / 20.9 nA at ss and
-   26.6 / 27.6 nA at ff (phase A / B, signoff sim model_sndr, before the CI run), and the model
-   reads 60.07, 61.29 and 58.72 dB. The T_P note gives the CI run's figures.
+   The extracted block now reads 22.9 / 24.1 nA at tt, 19.7 / 21.0 nA at ss and
+   26.7 / 27.8 nA at ff (phase A / B), and the model reads 60.02, 61.26 and 58.69 dB, in the CI
+   run on 782b560. At ff, 1.62 V, 85 C it reads 26.4 / 27.7 nA and 58.78 dB (signoff sim
+   crossings/si_dsm.toml model_sndr --corner ff_low on 782b560, outside CI). Over 8
+   mismatch samples of the drawn block at ff the model read 58.53 to 58.95 dB with 25.7 to
+   27.3 nA on phase A, with si_integrator2's level shifters still at four fingers.
 
    The 62 dB stretch needs about 18.5 nA. The best figure here is 19.7 nA at ss and 27.6 nA at
    ff. T_P and the memory pairs now carry three quarters of the noise power, and both would

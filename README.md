@@ -47,27 +47,25 @@ Results
 
 Every bench that holds si_integrator1 simulates its extracted layout; the other blocks are
 schematics with junction areas and estimated wire loads. The figures below come from the CI run
-of `.ci/run` on commit 3a34605 (CPU time, below). Against the run on 07c3a50 only the model
-agreement and tracking rows moved, because model_dc's model now runs without noise, as its
-transistor run does, and top's tracking windows hold 64 clocks.
+of `.ci/run` on commit 782b560 (CPU time, below), the first on the reworked integrator core.
 "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sndr | at least 56 dB | model | 56.39 | 58.02 | 54.89 | pending, missed at ff |
-| sndr_stretch | at least 62 dB | model | 56.39 | 58.02 | 54.89 | stretch, missed |
-| model_agreement | at most 1 %FS | model, extracted | 0.065 | 0.173 | 0.200 | met |
-| dc_tracking_typical | at most 2 %FS | extracted | 0.234 |  |  | met |
-| dc_tracking | at most 15 %FS | extracted | 0.234 | 7.10 | 5.53 | met |
+| sndr | at least 56 dB | model | 60.02 | 61.26 | 58.69 | met |
+| sndr_stretch | at least 62 dB | model | 60.02 | 61.26 | 58.69 | stretch, missed |
+| model_agreement | at most 1 %FS | model, extracted | 0.038 | 0.385 | 0.167 | met |
+| dc_tracking_typical | at most 2 %FS | extracted | 0.107 |  |  | met |
+| dc_tracking | at most 15 %FS | extracted | 0.107 | 7.30 | 5.95 | met |
 | bit_steering (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
 | decision_complementary (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
 | wakeup | at most 20 us | extracted | 17.76 | 17.76 | 17.76 | met |
-| powerdown_current | at most 1 uA | extracted |  |  | 0.664 | met |
-| supply_current | at most 0.8 mA | extracted | 0.481 |  |  | met |
-| integrator_error | at most 1 % | extracted | 0.548 | 0.773 | 0.546 | met |
-| supply_step (8 samples) | at most 0.5 %FS | extracted |  | 0.480 to 0.713 | 0.343 to 0.481 | pending, 6 of 8 missed at ss |
-| gga_phase_margin | at least 45 deg | schematic | 64.0 | 66.0 | 61.2 | met |
-| cmfb_phase_margin | at least 45 deg | schematic | 86.1 | 91.0 | 83.5 | met |
+| powerdown_current | at most 1 uA | extracted |  |  | 0.294 | met |
+| supply_current | at most 0.8 mA | extracted | 0.465 |  |  | met |
+| integrator_error | at most 1 % | extracted | 0.387 | 0.741 | 0.413 | met |
+| supply_step (8 samples) | at most 0.5 %FS | extracted |  | 0.707 to 0.828 | 0.584 to 0.706 | pending, missed at ss and ff |
+| gga_phase_margin | at least 45 deg | schematic | 66.3 | 68.3 | 64.2 | met |
+| cmfb_phase_margin | at least 45 deg | schematic | 86.9 | 86.3 | 86.0 | met |
 | reference_startup | at most 4 us | schematic | 0.404 | 0.507 | 0.352 | met |
 | sequencer_bench | 0 failures | logic | 0 |  |  | met |
 | sequencer_reset | 0 unknown outputs | logic | 0 |  |  | met |
@@ -77,16 +75,18 @@ transistor run does, and top's tracking windows hold 64 clocks.
 
 "Extracted" means that si_integrator1 is its extracted layout in the bench. The sequencer's
 figures sit in the tt column because the bench and reset test have no process corner and the
-flow script times its own slow and fast Liberty corners. Three planted faults are caught in CI:
-the level shifter removed (integrator_error), the capacitor-plate via left out (LVS of
-si_integrator1) and a sequencer that counts 31 clocks (sequencer_bench). The fourth, a memory
-capacitor left out, took model_sndr at tt from 56.39 to 41.35 dB in a patched copy run by hand,
-but signoff cannot judge it while sndr misses at ff, so it stands in the pending list.
+flow script times its own slow and fast Liberty corners. All four planted faults are caught in
+CI: the level shifter removed (integrator_error), the capacitor-plate via left out (LVS of
+si_integrator1), a sequencer that counts 31 clocks (sequencer_bench) and a memory capacitor left
+out, with which model_sndr read 48.3 to 49.0 dB.
 
 The model (doc/model.rst) takes the first integrator's error in each sampling phase over
 +-3.3 FS, the DAC currents, the comparator offset and an estimate of the sampled noise from
-block simulations at the run's corner. Its SNDR misses at ff because that noise is about twice
-its budget (note on the model SNDR), and without noise it reads 79.9 dB at tt.
+block simulations at the run's corner. The integrator core was reworked for noise and headroom
+(note on the model SNDR): the extracted block's sampled noise is 22.9, 19.7 and 26.7 nA a
+sampling event on phase A at tt, ss and ff, against 36, 30 and 44 nA on the first core, and
+the SNDR row is met at every corner. The same rework moved the supply step the wrong way (note
+on the integrator's supply step).
 
 The bitstream is right on every clock. The top bench counts the clocks in its tracking windows
 whose recorded bit differs from the decision that the first DAC steered, and those in which y
@@ -99,21 +99,21 @@ integrator's state from replicas of its held pair outside the macro, and takes t
 steered side from its switch gates, y and yb, with its current read on the saturated cascode.
 The kit flip-flops need short time steps through both clock edges, and the bitstream flop also
 through the comparator's decision after the falling edge (design review, rows 23, 24 and 26).
-The tracking windows hold 64 clocks. At tt they read 0.2337 and 0.1482 %FS in CI, against
-0.2354 and 0.1525 %FS over the 200-clock windows that the bench held in the CI run on 07c3a50
-(note on top's time-step settings), all with si_integrator1 extracted. `make crossings` also runs top at ff, 1.62 V, 85 C and at ss, 1.98 V,
+The tracking windows hold 64 clocks (note on top's time-step settings). `make crossings` also runs top at ff, 1.62 V, 85 C and at ss, 1.98 V,
 -40 C, where no clock disagrees either.
 
-The drawn first integrator passes DRC, LVS and extraction (62,000 um2, 3.4 pF of wiring) in
+The drawn first integrator passes DRC, LVS and extraction (71,900 um2, 4.9 pF of wiring) in
 signoff/si_integrator1.toml, whose bench drives and loads it with the other blocks' schematics,
-and signoff/si_dsm.toml gives it its layout. Its memory gates are shielded, and the switch row
-faces neighbours with the same net (doc/layout.rst). Over 8 mismatch samples at tt it reads 0.76
-to 3.27 % transfer error (`make integrator-offset`, outside CI), which stands in the pending
-list.
+and signoff/si_dsm.toml gives it its layout. Its memory gates and the filtered bias line ibf are
+shielded, and the switch row faces neighbours with the same net (doc/layout.rst). The
+integrator bench prints the margin over Vdsat of every main device of the drawn block, from
+replicas outside it. Over 8 mismatch samples at tt the drawn block reads 1.50 to 3.17 % transfer
+error (`make integrator-offset`, outside CI), which stands in the pending list.
 
-The crossing runs (`make crossings`, doc/crossings.rst) on the extracted block met every row
-except integrator_error at ff, 1.62 V, 85 C, which read 1.278 % against 1 % and stands in the
-pending list.
+The crossing runs (`make crossings`, doc/crossings.rst) on the extracted block met every row,
+integrator_error at 0.32 to 0.64 %, with at least 57.6 mV over Vdsat on every main device of
+the drawn block. They ran on 782b560's si_integrator1 with four level-shifter fingers in
+si_integrator2, which 782b560 took back to one.
 
 ![Top run at tt: first integrator state and bitstream mean](doc/plots/top_tracking_tt.png)
 
@@ -123,7 +123,7 @@ pending list.
 
 `make plots` draws these and the other plots of the datasheet from the run folders of the last
 `make check` (build/signoff/si_dsm/spec), with si_dsm/plots.py and si_dsm/model_plots.py. The
-committed plots were drawn from the run folders of the CI run on 3a34605
+committed plots were drawn from the run folders of the CI run on 782b560
 (`make plots SPEC=<clone>/build/signoff/si_dsm/spec`). The layout plot is drawn by
 layout/plot_layout.py.
 
@@ -161,34 +161,32 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-It runs one bench on each core. The CI run of `.ci/run` on commit 3a34605, in a fresh clone with
-an empty HOME on a machine with 8 cores and nothing else running, took 22.8 minutes of wall time
-and 132.5 CPU minutes by /usr/bin/time, and its benches took the times below.
+It runs one bench on each core. The CI run of `.ci/run` on commit 782b560, in a fresh clone with
+an empty HOME on a machine with 8 cores and nothing else running, took 30.1 minutes of wall time
+and 180.9 CPU minutes by /usr/bin/time, and its benches took the times below. Both are over the
+30 minutes and 150 CPU minutes that CI may take, and the overrun stands in the pending list.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| supply_step | 16 (8 samples at ss and ff) | 60.9 | 4.1 |
-| top | 3 | 23.6 | 8.2 |
-| model_dc, with the block runs of both model benches | 3 | 20.6 | 7.0 |
+| supply_step | 16 (8 samples at ss and ff) | 87.0 | 6.4 |
+| top | 3 | 31.7 | 11.4 |
+| model_dc, with the block runs of both model benches | 3 | 25.9 | 9.1 |
 | model_sndr | 3 | 1.0 | 0.3 |
-| integrator (extracted si_integrator1) | 3 | 4.6 | 1.6 |
-| integrator, signoff/si_integrator1.toml | 3 | 5.1 | 1.7 |
-| logic_flow | 1 | 1.4 | 1.4 |
-| loops | 3 | 0.7 | 0.3 |
+| integrator (extracted si_integrator1) | 3 | 7.3 | 2.8 |
+| integrator, signoff/si_integrator1.toml | 3 | 5.8 | 2.0 |
+| logic_flow | 1 | 1.3 | 1.3 |
+| loops | 3 | 0.8 | 0.3 |
 | reference | 3 | 0.6 | 0.2 |
 | logic_bench, logic_reset | 1 each | under 0.1 | |
 
 The two model benches share their block runs at each corner (doc/model.rst), and the table
 counts them with the bench that ran them first, which was model_dc at every corner of this run.
-The rest of the 132.5 minutes is the planted faults (4.7 minutes of wall time) and the builds.
-The run on 07c3a50 took 222 CPU minutes and 64 minutes of wall time, with four benches at once,
-200-clock tracking windows in top and a block characterisation in each model bench. The new
-figure is 12 % under the 150 CPU minutes that CI may take. CPU figures have moved by about a
-third between machines and runs before, so a slower machine may come closer to that limit.
-
-The run ended in SIGNOFF PASS for si_integrator1 and SIGNOFF OPEN for si_dsm, where everything
-that fails stands in the pending list. One of those items is the memory-capacitor fault, which
-signoff cannot judge while the sndr row misses at ff without it.
+The rest of the 180.9 minutes is the planted faults (6.1 minutes of wall time, now with the
+memory-capacitor fault's three model_sndr runs and their block runs) and the builds. The CI run
+on 3a34605, on the first core, took 132.5 CPU minutes and 22.8 minutes of wall time; since then
+supply_step, top and model_dc each take 26 to 43 % more on the reworked core, and the
+memory-capacitor fault is judged. The run ended in SIGNOFF PASS for si_integrator1 and SIGNOFF
+OPEN for si_dsm, where everything that fails stands in the pending list.
 
 Layout of the repository
 ------------------------
