@@ -105,8 +105,7 @@ clean:
 # drops the estimated wire loads.
 .PHONY: layout
 
-layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice $(BUILD)/layout/integrator.sp \
-	$(BUILD)/benches/integrator.sp
+layout: $(BUILD)/layout/si_integrator1.gds $(BUILD)/layout/si_integrator1.spice $(BUILD)/layout/integrator.sp
 
 $(BUILD)/layout/si_integrator1.gds: layout/si_integrator1.tcl
 	@mkdir -p $(@D)
@@ -123,12 +122,8 @@ $(BUILD)/layout/si_integrator1.spice: $(BUILD)/xschem/si_integrator1.spice
 # blocks as plain subcircuits.
 DRIVING_CELLS := bias_ref clock_phases current_dac si_integrator2 comparator
 
-$(BUILD)/benches/integrator.sp: benches/integrator.sp
-	@mkdir -p $(@D)
-	cp $< $@
-	@! grep -q 'xint1\.xm' $@ || { echo "$@ probes si_integrator1's devices"; rm -f $@; exit 1; }
-
-$(BUILD)/layout/integrator.sp: $(BUILD)/benches/integrator.sp $(DRIVING_CELLS:%=$(BUILD)/subckt/%.spice)
+$(BUILD)/layout/integrator.sp: benches/integrator.sp $(DRIVING_CELLS:%=$(BUILD)/subckt/%.spice)
+	@! grep -q 'xint1\.xm' $< || { echo "$< probes si_integrator1's devices"; exit 1; }
 	@mkdir -p $(@D)
 	head -n 1 $< > $@
 	for cell in $(DRIVING_CELLS); do echo ".include \$$ROOT/$(BUILD)/subckt/$$cell.spice" >> $@; done
@@ -160,7 +155,7 @@ integrator-offset: netlists layout
 integrator-headroom: netlists layout
 	@mkdir -p $(BUILD)/records
 	signoff sim signoff/si_dsm.toml integrator --schematic --corner tt,ss,ff -j 3 \
-		-D integrator_deck=benches/integrator.sp --out $(BUILD)/records/integrator_headroom \
+		--out $(BUILD)/records/integrator_headroom \
 		> $(BUILD)/records/integrator_headroom.log
 	grep -H -E '^vds_margin_' $(BUILD)/records/integrator_headroom/spec/integrator/*/run.log \
 		| sed 's|^.*/integrator/||; s|/run.log:| |' > $(BUILD)/records/integrator_headroom.txt

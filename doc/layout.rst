@@ -207,6 +207,7 @@ Open items
 - The spines take about 50 um at the left of the rows, and the capacitor row and the filter
   resistor set the width, so a third of the area is empty. Spines only for nets that span rows
   far apart, and the PMOS rows beside the capacitors, would shrink it.
-- The bench that judges the drawn block is the integrator bench less the headroom probes of
-  si_integrator1, because those name schematic devices that the extracted netlist numbers
-  afresh. ``make integrator-headroom`` prints them from the schematic.
+- The integrator bench reads the margins of the drawn block from replicas of its devices
+  outside it, because the extracted netlist numbers the devices afresh. A replica copies its
+  device's finger size by hand; tests/test_replicas.py compares every replica with the
+  schematic netlist, size and nets.
