@@ -22,8 +22,9 @@ Pins
      - Description
    * - iinp, iinn
      - input, current
-     - Differential input current. Positive means more current into iinp. Full scale is 6.5 uA
-       differential. Each leg sits near vdd - 0.35 V while it is sampled.
+     - Differential input current. Positive means more current into iinp. Full scale is the DAC
+       level of the corner, 6.5 uA differential at tt, 5.47 uA at ss and 7.52 uA at ff, and the
+       input must stay below it. Each leg sits near vdd - 0.35 V while it is sampled.
    * - clk
      - input, digital
      - 2.45 MHz bench clock, full swing.
@@ -60,7 +61,9 @@ while the phases run, and ready rises after 32 more. The bitstream is held low u
 raised again in the middle of the count returns everything to the power-down state at once.
 
 The DAC level follows the untrimmed reference, 6.50 uA at tt, 5.47 uA at ss and 7.52 uA at ff,
-so the bitstream mean of a given input current differs by corner.
+so the bitstream mean of a given input current differs by corner. The input range follows the
+DAC level as well. The input must stay below the DAC level of the corner (5.47 uA at ss),
+because the loop overloads above it.
 
 Conditions
 ----------
@@ -133,7 +136,7 @@ the stock OpenROAD flow.
      - 17.76
      - 17.76
      - 17.76
-   * - Power-down current, clock running (uA)
+   * - Power-down current, clock running, first 6 us after the supply ramp (uA)
      - at most 1 at ff
      - extracted
      - \-
@@ -193,6 +196,11 @@ the stock OpenROAD flow.
      - \-
      - slow: 19.06, 0.638
      - fast: 19.69, 0.154
+
+The power-down current is the average of the top bench from 1.8 to 5.9 us after the end of its
+2 us supply ramp. Power-down leaves internal nodes floating, and they are still charging then, so
+the current keeps rising after that window and a long power-down draws more. None of the
+project's runs gives the settled figure.
 
 The sequencer's slack comes from the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners of sky130_fd_sc_hd, which the flow script times itself.

@@ -3,9 +3,10 @@ si_dsm
 
 si_dsm is a hard macro for SKY130 at 1.8 V: a fully differential, second-order switched-current
 delta-sigma modulator that digitises the receive-strength current of a sub-GHz radio and other
-auxiliary currents. It takes a differential input current of 6.5 uA full scale through a real
-source impedance, runs from a 2.45 MHz clock at an oversampling ratio of 128 for a 9.6 kHz band,
-and gives a 1-bit stream with a ready flag. A power-down pin stops it and leaves only leakage.
+auxiliary currents. It takes a differential input current of 6.5 uA full scale at tt through a
+real source impedance, runs from a 2.45 MHz clock at an oversampling ratio of 128 for a 9.6 kHz
+band, and gives a 1-bit stream with a ready flag. A power-down pin stops it and leaves only
+leakage.
 
 The loop has two delayed lossless integrators (a = 0.5, b = 1, c = 1) built from the low-voltage
 SI memory cell of Tan and Eriksson ("A Low-Voltage Switched-Current Delta-Sigma Modulator",
@@ -60,7 +61,7 @@ of `.ci/run` on commit 782b560 (CPU time, below), the first on the reworked inte
 | bit_steering (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
 | decision_complementary (own row) | 0 clocks | extracted | 0 | 0 | 0 | met |
 | wakeup | at most 20 us | extracted | 17.76 | 17.76 | 17.76 | met |
-| powerdown_current | at most 1 uA | extracted |  |  | 0.294 | met |
+| powerdown_current | at most 1 uA | extracted |  |  | 0.294, first 6 us after the supply ramp | met |
 | supply_current | at most 0.8 mA | extracted | 0.465 |  |  | met |
 | integrator_error | at most 1 % | extracted | 0.387 | 0.741 | 0.413 | met |
 | supply_step (8 samples) | at most 0.5 %FS | extracted |  | 0.707 to 0.828 | 0.584 to 0.706 | pending, missed at ss and ff |
@@ -75,10 +76,12 @@ of `.ci/run` on commit 782b560 (CPU time, below), the first on the reworked inte
 
 "Extracted" means that si_integrator1 is its extracted layout in the bench. The sequencer's
 figures sit in the tt column because the bench and reset test have no process corner and the
-flow script times its own slow and fast Liberty corners. All four planted faults are caught in
-CI: the level shifter removed (integrator_error), the capacitor-plate via left out (LVS of
-si_integrator1), a sequencer that counts 31 clocks (sequencer_bench) and a memory capacitor left
-out, with which model_sndr read 48.3 to 49.0 dB.
+flow script times its own slow and fast Liberty corners. The power-down current is averaged in
+the first 6 us after the supply ramp. It keeps rising after that while internal nodes settle, so
+a long power-down draws more. All four planted faults are caught in CI: the level shifter
+removed (integrator_error), the capacitor-plate via left out (LVS of si_integrator1), a
+sequencer that counts 31 clocks (sequencer_bench) and a memory capacitor left out, with which
+model_sndr read 48.3 to 49.0 dB.
 
 The model (doc/model.rst) takes the first integrator's error in each sampling phase over
 +-3.3 FS, the DAC currents, the comparator offset and an estimate of the sampled noise from
