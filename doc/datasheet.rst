@@ -23,8 +23,8 @@ Pins
    * - iinp, iinn
      - input, current
      - Differential input current. Positive means more current into iinp. Full scale is the DAC
-       level of the corner, 6.5 uA differential at tt, 5.47 uA at ss and 7.52 uA at ff, and the
-       input must stay below it. Each leg sits near vdd - 0.35 V while it is sampled.
+       level of the corner, 6.5 uA differential at tt (Operation), and the input must stay below
+       it. Each leg sits near vdd - 0.35 V while it is sampled.
    * - clk
      - input, digital
      - 2.45 MHz bench clock, full swing.
@@ -60,10 +60,10 @@ clock gate. The integrators and the comparator are held in reset for the first 1
 while the phases run, and ready rises after 32 more. The bitstream is held low until then. pd
 raised again in the middle of the count returns everything to the power-down state at once.
 
-The DAC level follows the untrimmed reference, 6.50 uA at tt, 5.47 uA at ss and 7.52 uA at ff,
-so the bitstream mean of a given input current differs by corner. The input range follows the
-DAC level as well. The input must stay below the DAC level of the corner (5.47 uA at ss),
-because the loop overloads above it.
+The DAC level follows the untrimmed reference, 6.50 uA at tt, 5.47 uA at ss and 7.52 uA at ff
+(schematic, block runs of the model benches in the CI run on 782b560), so the bitstream mean of
+a given input current differs by corner. The input range follows it too, and the input must
+stay below the DAC level of the corner (5.47 uA at ss), because the loop overloads above it.
 
 Conditions
 ----------

@@ -76,12 +76,11 @@ of `.ci/run` on commit 782b560 (CPU time, below), the first on the reworked inte
 
 "Extracted" means that si_integrator1 is its extracted layout in the bench. The sequencer's
 figures sit in the tt column because the bench and reset test have no process corner and the
-flow script times its own slow and fast Liberty corners. The power-down current is averaged in
-the first 6 us after the supply ramp. It keeps rising after that while internal nodes settle, so
-a long power-down draws more. All four planted faults are caught in CI: the level shifter
-removed (integrator_error), the capacitor-plate via left out (LVS of si_integrator1), a
-sequencer that counts 31 clocks (sequencer_bench) and a memory capacitor left out, with which
-model_sndr read 48.3 to 49.0 dB.
+flow script times its own slow and fast Liberty corners. The power-down current keeps rising
+after its 6 us window while internal nodes settle, so a long power-down draws more. All four
+planted faults are caught in CI: the level shifter removed (integrator_error), the
+capacitor-plate via left out (LVS of si_integrator1), a sequencer that counts 31 clocks
+(sequencer_bench) and a memory capacitor left out, with which model_sndr read 48.3 to 49.0 dB.
 
 The model (doc/model.rst) takes the first integrator's error in each sampling phase over
 +-3.3 FS, the DAC currents, the comparator offset and an estimate of the sampled noise from
@@ -164,32 +163,33 @@ CPU time
 
 `make check` prints the CPU time of every bench after the sign-off runs, from the analysis
 time that each ngspice run writes to its log (`python3 -m si_dsm.cputime build/signoff/NAME/spec`).
-It runs one bench on each core. The CI run of `.ci/run` on commit 782b560, in a fresh clone with
-an empty HOME on a machine with 8 cores and nothing else running, took 30.1 minutes of wall time
-and 180.9 CPU minutes by /usr/bin/time, and its benches took the times below. Both are over the
+It runs one bench on each core. The CI run of `.ci/run` on commit 2d26e9e, in a fresh clone with
+an empty HOME on a machine with 8 cores and nothing else running, took 36.9 minutes of wall time
+and 216.5 CPU minutes by /usr/bin/time, and its benches took the times below. Both are over the
 30 minutes and 150 CPU minutes that CI may take, and the overrun stands in the pending list.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| supply_step | 16 (8 samples at ss and ff) | 87.0 | 6.4 |
-| top | 3 | 31.7 | 11.4 |
-| model_dc, with the block runs of both model benches | 3 | 25.9 | 9.1 |
-| model_sndr | 3 | 1.0 | 0.3 |
-| integrator (extracted si_integrator1) | 3 | 7.3 | 2.8 |
-| integrator, signoff/si_integrator1.toml | 3 | 5.8 | 2.0 |
-| logic_flow | 1 | 1.3 | 1.3 |
-| loops | 3 | 0.8 | 0.3 |
-| reference | 3 | 0.6 | 0.2 |
+| supply_step | 16 (8 samples at ss and ff) | 89.3 | 6.4 |
+| top | 3 | 47.0 | 16.1 |
+| model_dc, with the block runs of both model benches | 3 | 37.9 | 13.7 |
+| model_sndr | 3 | 1.1 | 0.4 |
+| integrator (extracted si_integrator1) | 3 | 12.1 | 4.1 |
+| integrator, signoff/si_integrator1.toml | 3 | 10.0 | 3.4 |
+| logic_flow | 1 | 1.2 | 1.2 |
+| loops | 3 | 0.7 | 0.3 |
+| reference | 3 | 0.5 | 0.2 |
 | logic_bench, logic_reset | 1 each | under 0.1 | |
 
 The two model benches share their block runs at each corner (doc/model.rst), and the table
-counts them with the bench that ran them first, which was model_dc at every corner of this run.
-The rest of the 180.9 minutes is the planted faults (6.1 minutes of wall time, now with the
-memory-capacitor fault's three model_sndr runs and their block runs) and the builds. The CI run
-on 3a34605, on the first core, took 132.5 CPU minutes and 22.8 minutes of wall time; since then
-supply_step, top and model_dc each take 26 to 43 % more on the reworked core, and the
-memory-capacitor fault is judged. The run ended in SIGNOFF PASS for si_integrator1 and SIGNOFF
-OPEN for si_dsm, where everything that fails stands in the pending list.
+counts them with the bench that ran them first. The rest of the 216.5 minutes is the planted
+faults (5.5 minutes of wall time, with the memory-capacitor fault's three model_sndr runs and
+their block runs) and the builds. The circuits are those of the run on 782b560, which took
+180.9 CPU minutes and 30.1 minutes of wall time with supply_step at 87.0, top at 31.7 and
+model_dc at 25.9. We have not traced why a bench took 1.0 to 1.7 times as long here.
+The CI run on 3a34605, on the first core, took 132.5 CPU minutes and 22.8 minutes of wall time.
+The run on 2d26e9e ended in SIGNOFF PASS for si_integrator1 and SIGNOFF OPEN for si_dsm, where
+everything that fails stands in the pending list.
 
 Layout of the repository
 ------------------------
